@@ -1,0 +1,32 @@
+# linquad build and checks
+
+CONFIG := signoff/linquad.toml
+PYTHON ?= python3
+
+.PHONY: all trim test unit signoff corners clean
+
+all: test
+
+# trim bench at the typical corner, both ranges
+trim:
+	signoff sim $(CONFIG) trim --corner typ
+
+# unit tests of the measurement code, then the whole sign-off
+test: unit signoff
+
+unit:
+	$(PYTHON) -m pytest -v tests
+
+signoff:
+	@echo "pending rows:"
+	@cat signoff/pending
+	signoff run $(CONFIG)
+
+# one bench at every corner, while designing
+corners:
+	for corner in typ slow fast slow_hot fast_cold; do \
+		signoff sim $(CONFIG) trim --corner $$corner || exit 1; \
+	done
+
+clean:
+	rm -rf build

@@ -1,0 +1,29 @@
+* linquad quadrature phase shifter
+
+.subckt linquad VDD VSS IIN IOUT IREF RANGE CODE0 CODE1 CODE2 CODE3
+
+xdrv VDD VSS RANGE CODE0 CODE1 CODE2 CODE3 RNG RNGB C0 C0B C1 C1B C2 C2B C3 C3B linquad_drivers
+xdac VDD VSS IREF C0 C0B C1 C1B C2 C2B C3 C3B IDAC linquad_dac
+xbias VDD VSS IDAC IIN Q VP VCAS linquad_bias
+xcore VDD VSS IIN Q R IIN linquad_core
+xcap VDD VSS IIN Q RNG RNGB linquad_capbank
+xout VDD VSS R IOUT VP VCAS linquad_out
+
+* wire loads, estimates until the core is drawn
+* The bottom plates of Cu (about 13,300 um2 of Metal5) sit on IIN, and the kit's cap_cmim carries no plate parasitic.
+cest_iin_plates IIN VSS 0.1p
+cest_iin_route IIN VSS 50f
+cest_q_route Q VSS 100f
+cest_r_route R VSS 20f
+cest_iout_route IOUT VSS 50f
+cest_idac_route IDAC VSS 20f
+cest_vp_route VP VSS 50f
+cest_vcas_route VCAS VSS 20f
+cest_rng_route RNG VSS 30f
+cest_rngb_route RNGB VSS 30f
+cest_c0_route C0 VSS 20f
+cest_c1_route C1 VSS 20f
+cest_c2_route C2 VSS 20f
+cest_c3_route C3 VSS 20f
+
+.ends linquad

@@ -1,0 +1,79 @@
+* linquad current DAC
+
+.subckt linquad_dac VDD VSS IREF C0 C0B C1 C1B C2 C2B C3 C3B IDAC
+
+* Cells are switched in series with their drain, so an off cell draws nothing and
+* C0B to C3B are left unconnected. No current is dumped into VDD.
+
+* reference diode, 25 units of 0.4 uA
+* 1u x 25u gives 25 um^2 per unit for matching, gm/Id 6.5 to 10 and Vdsat 0.19 to 0.28 V over corners
+xref01 IREF IREF VSS VSS sg13_lv_nmos w=1u l=25u ng=1
+xref02 IREF IREF VSS VSS sg13_lv_nmos w=1u l=25u ng=1
+xref03 IREF IREF VSS VSS sg13_lv_nmos w=1u l=25u ng=1
+xref04 IREF IREF VSS VSS sg13_lv_nmos w=1u l=25u ng=1
+xref05 IREF IREF VSS VSS sg13_lv_nmos w=1u l=25u ng=1
+xref06 IREF IREF VSS VSS sg13_lv_nmos w=1u l=25u ng=1
+xref07 IREF IREF VSS VSS sg13_lv_nmos w=1u l=25u ng=1
+xref08 IREF IREF VSS VSS sg13_lv_nmos w=1u l=25u ng=1
+xref09 IREF IREF VSS VSS sg13_lv_nmos w=1u l=25u ng=1
+xref10 IREF IREF VSS VSS sg13_lv_nmos w=1u l=25u ng=1
+xref11 IREF IREF VSS VSS sg13_lv_nmos w=1u l=25u ng=1
+xref12 IREF IREF VSS VSS sg13_lv_nmos w=1u l=25u ng=1
+xref13 IREF IREF VSS VSS sg13_lv_nmos w=1u l=25u ng=1
+xref14 IREF IREF VSS VSS sg13_lv_nmos w=1u l=25u ng=1
+xref15 IREF IREF VSS VSS sg13_lv_nmos w=1u l=25u ng=1
+xref16 IREF IREF VSS VSS sg13_lv_nmos w=1u l=25u ng=1
+xref17 IREF IREF VSS VSS sg13_lv_nmos w=1u l=25u ng=1
+xref18 IREF IREF VSS VSS sg13_lv_nmos w=1u l=25u ng=1
+xref19 IREF IREF VSS VSS sg13_lv_nmos w=1u l=25u ng=1
+xref20 IREF IREF VSS VSS sg13_lv_nmos w=1u l=25u ng=1
+xref21 IREF IREF VSS VSS sg13_lv_nmos w=1u l=25u ng=1
+xref22 IREF IREF VSS VSS sg13_lv_nmos w=1u l=25u ng=1
+xref23 IREF IREF VSS VSS sg13_lv_nmos w=1u l=25u ng=1
+xref24 IREF IREF VSS VSS sg13_lv_nmos w=1u l=25u ng=1
+xref25 IREF IREF VSS VSS sg13_lv_nmos w=1u l=25u ng=1
+
+* base cell, 7 units always on
+* The base switch is tied on so that every unit sees the same drain drop.
+xbase_1 base IREF VSS VSS sg13_lv_nmos w=1u l=25u ng=1
+xbase_2 base IREF VSS VSS sg13_lv_nmos w=1u l=25u ng=1
+xbase_3 base IREF VSS VSS sg13_lv_nmos w=1u l=25u ng=1
+xbase_4 base IREF VSS VSS sg13_lv_nmos w=1u l=25u ng=1
+xbase_5 base IREF VSS VSS sg13_lv_nmos w=1u l=25u ng=1
+xbase_6 base IREF VSS VSS sg13_lv_nmos w=1u l=25u ng=1
+xbase_7 base IREF VSS VSS sg13_lv_nmos w=1u l=25u ng=1
+xsw_base IDAC VDD base_mid VSS sg13_lv_nmos w=3.5u l=0.13u ng=1 $ 0.5u per unit keeps the drop equal in every cell
+xsl_base base_mid VDD base VSS sg13_lv_nmos w=3.5u l=0.13u ng=1 $ stacked minimum-length pair cuts off-cell leakage to 0.2 nA per unit at fast
+
+* bit 0, 1 unit
+xbit0_1 bit0 IREF VSS VSS sg13_lv_nmos w=1u l=25u ng=1
+xsw_bit0 IDAC C0 bit0_mid VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xsl_bit0 bit0_mid C0 bit0 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* bit 1, 2 units
+xbit1_1 bit1 IREF VSS VSS sg13_lv_nmos w=1u l=25u ng=1
+xbit1_2 bit1 IREF VSS VSS sg13_lv_nmos w=1u l=25u ng=1
+xsw_bit1 IDAC C1 bit1_mid VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xsl_bit1 bit1_mid C1 bit1 VSS sg13_lv_nmos w=1u l=0.13u ng=1
+
+* bit 2, 4 units
+xbit2_1 bit2 IREF VSS VSS sg13_lv_nmos w=1u l=25u ng=1
+xbit2_2 bit2 IREF VSS VSS sg13_lv_nmos w=1u l=25u ng=1
+xbit2_3 bit2 IREF VSS VSS sg13_lv_nmos w=1u l=25u ng=1
+xbit2_4 bit2 IREF VSS VSS sg13_lv_nmos w=1u l=25u ng=1
+xsw_bit2 IDAC C2 bit2_mid VSS sg13_lv_nmos w=2u l=0.13u ng=1
+xsl_bit2 bit2_mid C2 bit2 VSS sg13_lv_nmos w=2u l=0.13u ng=1
+
+* bit 3, 8 units
+xbit3_1 bit3 IREF VSS VSS sg13_lv_nmos w=1u l=25u ng=1
+xbit3_2 bit3 IREF VSS VSS sg13_lv_nmos w=1u l=25u ng=1
+xbit3_3 bit3 IREF VSS VSS sg13_lv_nmos w=1u l=25u ng=1
+xbit3_4 bit3 IREF VSS VSS sg13_lv_nmos w=1u l=25u ng=1
+xbit3_5 bit3 IREF VSS VSS sg13_lv_nmos w=1u l=25u ng=1
+xbit3_6 bit3 IREF VSS VSS sg13_lv_nmos w=1u l=25u ng=1
+xbit3_7 bit3 IREF VSS VSS sg13_lv_nmos w=1u l=25u ng=1
+xbit3_8 bit3 IREF VSS VSS sg13_lv_nmos w=1u l=25u ng=1
+xsw_bit3 IDAC C3 bit3_mid VSS sg13_lv_nmos w=4u l=0.13u ng=1
+xsl_bit3 bit3_mid C3 bit3 VSS sg13_lv_nmos w=4u l=0.13u ng=1
+
+.ends linquad_dac

@@ -1,0 +1,20 @@
+* linquad output mirror
+
+.subckt linquad_out VDD VSS R IOUT VP VCAS
+
+* mirror diode, replica of M2 at k = 1/4, fed by M3
+xmr R R VSS VSS sg13_lv_nmos w=4u l=2u ng=2
+
+* output device, 10 times MR: M3 into MR gives about 0.45 of the core current, so 10 x 0.45 x 1/4 is near unity gain
+xmo X R VSS VSS sg13_lv_nmos w=40u l=2u ng=20
+
+* low-voltage cascode, gm/Id near 20 so its VGS is about 0.33 V and X sits near 0.22 V with VCAS at 0.55 V
+xmc IOUT VCAS X VSS sg13_lv_nmos w=40u l=0.5u ng=8
+
+* standing source, four copies of the bias PMOS unit (I), so the load carries only the rest of the MO current
+xms1 IOUT VP VDD VDD sg13_lv_pmos w=30u l=2u ng=3
+xms2 IOUT VP VDD VDD sg13_lv_pmos w=30u l=2u ng=3
+xms3 IOUT VP VDD VDD sg13_lv_pmos w=30u l=2u ng=3
+xms4 IOUT VP VDD VDD sg13_lv_pmos w=30u l=2u ng=3
+
+.ends linquad_out
