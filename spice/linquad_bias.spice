@@ -27,6 +27,6 @@ xmp4 P NREF VSS VSS sg13_lv_nmos w=12u l=3u ng=2
 
 * cascode gate bias
 xmpc VCAS VP VDD VDD sg13_lv_pmos w=10u l=2u ng=1 $ one finger of the PMOS unit, Idac/3
-xmnc VCAS VCAS VSS VSS sg13_lv_nmos w=1u l=11u ng=1 $ strong inversion puts VCAS at 0.55 V at code 7, typical
+xmnc VCAS VCAS VSS VSS sg13_lv_nmos w=0.3u l=2u ng=1 $ moderate inversion, so VCAS follows the code more gently and X clears the Vdsat of MO at code 0
 
 .ends linquad_bias
