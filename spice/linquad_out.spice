@@ -5,8 +5,8 @@
 * mirror diode, replica of M2 at k = 1/4, fed by M3
 xmr R R VSS VSS sg13_lv_nmos w=4u l=2u ng=2
 
-* output device, 10 times MR: M3 into MR gives about 0.45 of the core current, so 10 x 0.45 x 1/4 is near unity gain
-xmo X R VSS VSS sg13_lv_nmos w=40u l=2u ng=20
+* output device, 11 times MR: M3 into MR gives about 0.37 of the core current per k, so 11 x 1/4 brings the gain to about 0 dB
+xmo X R VSS VSS sg13_lv_nmos w=44u l=2u ng=22
 
 * low-voltage cascode, gm/Id near 20 so its VGS is about 0.33 V and X sits near 0.22 V with VCAS at 0.55 V
 xmc IOUT VCAS X VSS sg13_lv_nmos w=40u l=0.5u ng=8

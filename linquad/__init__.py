@@ -1,0 +1,1 @@
+# linquad bench tools

@@ -1,0 +1,205 @@
+# linquad trim bench
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import measure, ngspice
+from .measure import MeasurementError
+from .ngspice import SimulationError
+
+ROOT = Path(__file__).absolute().parent.parent
+FREQUENCIES = {0: 500e3, 1: 2e6}
+CODES = range(16)
+TARGET_DEG = 90.0
+
+SWEEP_POINTS_PER_DECADE = 60
+RAMP = 2e-6
+START = 4e-6
+SETTLING_CYCLES = 5
+MEASURED_CYCLES = 10
+STEPS_PER_CYCLE = 400
+PEAK_INPUT = 1e-6
+
+TRANSFER = "i(vload)/i(vsrc)"
+BRANCH = "@n.xdut.xcore.xm2.nsg13_lv_nmos[ids]"
+OPERATING_POINT = ["op", f"let ibranch = {BRANCH}", "wrdata {op} ibranch v(code0) v(code1) v(code2) v(code3)"]
+
+
+class TrimError(RuntimeError):
+    pass
+
+
+class Corner:
+    """The sign-off tool's settings for one corner, from the environment."""
+
+    def __init__(self):
+        names = ("HEADER", "NETLIST", "DIR", "CORNER", "VDD", "TEMP", "SEED")
+        missing = [f"SIGNOFF_{name}" for name in names if f"SIGNOFF_{name}" not in os.environ]
+        if missing:
+            raise TrimError(f"{', '.join(missing)} not set")
+        self.header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
+        self.netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+        self.folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+        self.name = os.environ["SIGNOFF_CORNER"]
+        try:
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+        except ValueError:
+            raise TrimError(f"SIGNOFF_VDD={os.environ['SIGNOFF_VDD']!r} is not a number") from None
+        for path in (self.header, self.netlist, ROOT / "spice/linquad.spice", ROOT / "benches/fixture.spice"):
+            if not path.is_file():
+                raise TrimError(f"{path} does not exist")
+        self.folder.mkdir(parents=True, exist_ok=True)
+
+    def deck(self, title, params, control):
+        lines = [
+            f"* linquad trim {title}, corner {self.name}",
+            f'.include "{self.header}"',
+            f'.include "{self.netlist}"',
+            f'.include "{ROOT / "spice/linquad.spice"}"',
+            f'.include "{ROOT / "benches/fixture.spice"}"',
+            ".option method=gear reltol=1e-4",
+            ".param " + " ".join(f"{name}={value}" for name, value in params.items()),
+            ".control",
+            # Write wrdata files with 15 digits, because 8 can merge the close time points of a breakpoint
+            "set numdgt=15",
+            *control,
+            ".endc",
+            ".end",
+        ]
+        return "\n".join(lines) + "\n"
+
+    def simulate(self, name, title, params, control, outputs):
+        """Run one deck and return the wrdata files it must write, by name."""
+        paths = {output: self.folder / f"{name}_{output}.txt" for output in outputs}
+        for path in paths.values():
+            path.unlink(missing_ok=True)
+        control = [line.format(**{output: path.name for output, path in paths.items()}) for line in control]
+        ngspice.run(self.deck(title, params, control), self.folder, name)
+        for path in paths.values():
+            if not path.is_file():
+                raise TrimError(f"{name}: ngspice wrote no {path.name}, see {name}.log")
+        return paths
+
+    def operating_point(self, path, code):
+        """Return the M2 current of an operating point, once the CODE pins are seen to carry code."""
+        _, branch, *bits = measure.read_wrdata(path, 5)
+        carried = sum(2**bit for bit, volts in enumerate(bits) if volts[0] > self.vdd / 2)
+        if carried != code:
+            raise TrimError(f"{path.name}: the CODE pins carry code {carried}, not {code}")
+        return branch[0]
+
+
+def progress(text):
+    print(f"trim: {text}", flush=True)
+
+
+def figure(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def search_codes(corner, range_, frequency):
+    """Return the M2 current and the AC transfer at frequency for every code, from one ngspice run."""
+    control = []
+    for code in CODES:
+        control += [f"alterparam code={code}", "reset"]
+        control += [line.replace("{op}", f"{{op{code}}}") for line in OPERATING_POINT]
+        control += [
+            f"ac lin 1 {frequency:g} {frequency:g}",
+            f"let hr = real({TRANSFER})",
+            f"let hi = imag({TRANSFER})",
+            f"wrdata {{ac{code}}} hr hi",
+        ]
+    outputs = [f"{kind}{code}" for code in CODES for kind in ("op", "ac")]
+    params = {"range": range_, "f_sig": f"{frequency:g}", "code": 0}
+    paths = corner.simulate(f"search{range_}", f"code search, range {range_}", params, control, outputs)
+
+    # Read the pins at every code, because alterparam must re-evaluate the bit params of the fixture
+    branches, transfers = [], []
+    for code in CODES:
+        branches.append(corner.operating_point(paths[f"op{code}"], code))
+        _, real, imaginary = measure.read_wrdata(paths[f"ac{code}"], 2)
+        transfers.append(complex(real[0], imaginary[0]))
+    return np.array(branches), np.array(transfers)
+
+
+def sweep(corner, range_, frequency, code):
+    """Return the M2 branch current at the operating point and the transfer over f/5 to 3f."""
+    control = [
+        *OPERATING_POINT,
+        f"ac dec {SWEEP_POINTS_PER_DECADE} {frequency / 5:g} {3 * frequency:g}",
+        f"let hr = real({TRANSFER})",
+        f"let hi = imag({TRANSFER})",
+        "wrdata {ac} hr hi",
+    ]
+    params = {"range": range_, "f_sig": f"{frequency:g}", "code": code}
+    paths = corner.simulate(f"sweep{range_}", f"AC sweep, range {range_}, code {code}", params, control, ["op", "ac"])
+
+    branch = corner.operating_point(paths["op"], code)
+    _, real, imaginary = measure.read_wrdata(paths["ac"], 2)
+    return branch, real + 1j * imaginary
+
+
+def transient(corner, range_, frequency, code):
+    """Return time, source, load and supply currents, ending on whole cycles of frequency."""
+    period = 1 / frequency
+    stop = START + (SETTLING_CYCLES + MEASURED_CYCLES) * period
+    step = period / STEPS_PER_CYCLE
+    control = [
+        "save i(vsrc) i(vload) i(vdd)",
+        f"tran {step:.6g} {stop:.9g} 0 {step:.6g}",
+        "wrdata {tran} i(vsrc) i(vload) i(vdd)",
+    ]
+    params = {"range": range_, "f_sig": f"{frequency:g}", "code": code, "i_peak": f"{PEAK_INPUT:g}",
+              "t_ramp": f"{RAMP:g}", "t_start": f"{START:g}"}
+    paths = corner.simulate(f"tran{range_}", f"transient, range {range_}, code {code}", params, control, ["tran"])
+    return measure.read_wrdata(paths["tran"], 3)
+
+
+def trim_range(corner, range_):
+    frequency = FREQUENCIES[range_]
+
+    # search the codes
+    progress(f"corner {corner.name}, range {range_}, code search at {frequency / 1e3:g} kHz")
+    branches, transfers = search_codes(corner, range_, frequency)
+    lags = measure.ac_lag_deg(transfers)
+    progress(f"range {range_} M2 current in uA by code 0 to 15: " + " ".join(f"{1e6 * branch:.2f}" for branch in branches))
+    progress(f"range {range_} lag in deg by code 0 to 15: " + " ".join(f"{lag:.2f}" for lag in lags))
+    code = int(np.argmin(np.abs(lags - TARGET_DEG)))
+    figure("range", range_)
+    figure("code", code)
+    figure("phase_lag_deg", lags[code])
+
+    # sweep the trimmed code
+    progress(f"range {range_}, AC sweep {frequency / 5e3:g} kHz to {3 * frequency / 1e3:g} kHz at code {code}")
+    branch, sweep_transfer = sweep(corner, range_, frequency, code)
+    figure("ripple_db", measure.ripple_db(sweep_transfer))
+    figure("gain_db", 20 * np.log10(abs(transfers[code])))
+
+    # run the whole chain in time
+    progress(f"range {range_}, transient at code {code}, {MEASURED_CYCLES} cycles measured "
+             f"after {SETTLING_CYCLES} settling")
+    time, source, load, supply = transient(corner, range_, frequency, code)
+    figure("phase_lag_deg", measure.phase_lag_deg(time, source, load, frequency, MEASURED_CYCLES))
+    figure("thd_pct", measure.thd_pct(time, load, frequency, MEASURED_CYCLES))
+    figure("idd_ua", -1e6 * measure.average(time, supply, frequency, MEASURED_CYCLES))
+
+    # report the core branch
+    progress(f"range {range_}, operating point of the core transistor M2 at code {code}")
+    figure("ibranch_ua", 1e6 * branch)
+
+
+def main():
+    try:
+        corner = Corner()
+        ngspice.write_spiceinit(corner.folder)
+        for range_ in FREQUENCIES:
+            trim_range(corner, range_)
+    except (TrimError, SimulationError, MeasurementError) as error:
+        sys.exit(f"trim: failed: {error}")
+
+
+if __name__ == "__main__":
+    main()
