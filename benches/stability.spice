@@ -40,17 +40,16 @@ rcode3 ncode3 code3 1k
 * the macro's wiring with the lead from IIN to the gate of M2 opened for the probe
 xdrv vdd vss range code0 code1 code2 code3 rng rngb c0 c0b c1 c1b c2 c2b c3 c3b linquad_drivers
 xdac vdd vss iref c0 c0b c1 c1b c2 c2b c3 c3b idac linquad_dac
-xbias vdd vss idac iin q vp vcas linquad_bias
+xbias vdd vss idac iin q vcas linquad_bias
 xcore vdd vss iin q r gate linquad_core
 xcap vdd vss iin q rng rngb linquad_capbank
-xout vdd vss r iout vp vcas linquad_out
+xout vdd vss r iout idac vcas linquad_out
 cest_iin_plates iin vss 0.45p
 cest_iin_route iin vss 50f
 cest_q_route q vss 100f
 cest_r_route r vss 20f
 cest_iout_route iout vss 50f
-cest_idac_route idac vss 20f
-cest_vp_route vp vss 50f
+cest_idac_route idac vss 70f
 cest_vcas_route vcas vss 20f
 
 * probe: voltage in series from the gate towards IIN, current into the gate

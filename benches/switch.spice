@@ -7,7 +7,6 @@ linquad range switch and tie switch on-resistance
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .include spice/linquad_capbank.spice
 .include spice/linquad_drivers.spice
-.temp 27
 
 * supply
 vdd vdd 0 dc {vdd}

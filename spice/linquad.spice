@@ -4,10 +4,10 @@
 
 xdrv VDD VSS RANGE CODE0 CODE1 CODE2 CODE3 RNG RNGB C0 C0B C1 C1B C2 C2B C3 C3B linquad_drivers
 xdac VDD VSS IREF C0 C0B C1 C1B C2 C2B C3 C3B IDAC linquad_dac
-xbias VDD VSS IDAC IIN Q VP VCAS linquad_bias
+xbias VDD VSS IDAC IIN Q VCAS linquad_bias
 xcore VDD VSS IIN Q R IIN linquad_core
 xcap VDD VSS IIN Q RNG RNGB linquad_capbank
-xout VDD VSS R IOUT VP VCAS linquad_out
+xout VDD VSS R IOUT IDAC VCAS linquad_out
 
 * wire loads, estimates until the core is drawn
 * The bottom plates of Cu (about 13,300 um2 of Metal5) sit on IIN, and the kit's cap_cmim carries no plate parasitic.
@@ -16,8 +16,7 @@ cest_iin_route IIN VSS 50f
 cest_q_route Q VSS 100f
 cest_r_route R VSS 20f
 cest_iout_route IOUT VSS 50f
-cest_idac_route IDAC VSS 20f
-cest_vp_route VP VSS 50f
+cest_idac_route IDAC VSS 70f
 cest_vcas_route VCAS VSS 20f
 cest_rng_route RNG VSS 30f
 cest_rngb_route RNGB VSS 30f
