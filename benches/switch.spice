@@ -37,13 +37,13 @@ set noaskquit
 set ron_done = 0
 set tie_done = 0
 
-* sweep the range switch over V(P), the corner span and 40 mV beyond
+* sweep the range switch over V(P), up to 0.45 V because the slow corner reaches 0.43 V at code 15
 echo "sweeping V(P) with RANGE low"
 destroy all
-dc vp 0.2 0.4 0.005
+dc vp 0.2 0.45 0.005
 let ron = 1m/abs(i(vdelta))
 let rng_level = v(rng)/v(vdd)
-if length(ron) eq 41 and vecmax(rng_level) < 0.05
+if length(ron) eq 51 and vecmax(rng_level) < 0.05
   let ron_worst = vecmax(ron)
   if ron_worst > 0 and ron_worst < 1e9
     set ron_value = "$&ron_worst"
