@@ -3,18 +3,22 @@
 CONFIG := signoff/linquad.toml
 PYTHON ?= python3
 
-.PHONY: all trim test unit signoff corners clean
+.PHONY: all deps trim test unit signoff corners clean
 
 all: test
 
+# install the Python packages the benches and tests import
+deps:
+	$(PYTHON) -m pip install --no-cache-dir --quiet numpy pytest
+
 # trim bench at the typical corner, both ranges
-trim:
+trim: deps
 	signoff sim $(CONFIG) trim --corner typ
 
 # unit tests of the measurement code, then the whole sign-off
 test: unit signoff
 
-unit:
+unit: deps
 	$(PYTHON) -m pytest -v tests
 
 signoff:
