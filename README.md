@@ -32,7 +32,7 @@ All figures below are from the schematic with estimated wire loads, not from an 
 | Largest code step, deg (steps) | ≤ 3 (stretch) | 6.18 | 5.85 | 6.42 | 5.93 | 5.85 |
 | Range switch on-resistance, Ω (switch) | ≤ 100 (project) | 19.4 | 79.5 | 11.6 | 51.3 | 10.6 |
 | V(IIN) - Vdsat of the sink, mV (op) | ≥ 50 (project) | 170 | 267 | 80 | 158 | 188 |
-| IOUT at codes 0 and 15, V (op) | ≥ 0.3 (project) | 0.314 | 0.330 | 0.304 | 0.314 | 0.317 |
+| IOUT, lower of codes 0 and 15, V (op) | ≥ 0.3 (project) | 0.314 | 0.330 | 0.304 | 0.314 | 0.317 |
 
 The phase sigma before trim at mid code, from 40 fixed-seed mismatch samples at the slow corner (mismatch bench), is 0.28 degree in the low range and 0.29 degree in the high range, against the specification's 1.5 degrees and its 1-degree stretch. The supply limit applies at the typical corner only. The largest code step misses its stretch row at every corner, because near the trim point one code moves gm by about 7 %. The MIM area is about 56,700 µm² (44 units of 35.9 µm by 35.9 µm).
 
