@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of linquad was reviewed before any circuit was drawn, and each change to it since then was reviewed again before it was built. Each finding below names its failing case, its severity, the fix, and the run that covers it. The result column gives what the schematic showed at the typical corner, with the other corners where the finding is about them. Every figure comes from ``signoff sim signoff/linquad.toml BENCH --corner CORNER`` on the schematic with estimated wire loads, with BENCH and CORNER as named.
+The plan of linquad was reviewed before any circuit was drawn, and the one change to it since then was reviewed before it was kept. Each finding below names its failing case, its severity, the fix, and the run that covers it. The result column gives what the schematic showed at the typical corner, with the other corners where the finding is about them. Every figure comes from ``signoff sim signoff/linquad.toml BENCH --corner CORNER`` on the schematic with estimated wire loads, with BENCH and CORNER as named.
 
 Plan review
 -----------
@@ -94,7 +94,7 @@ Second review of the plan
 Review of the range switch change
 ---------------------------------
 
-The section's bottom plates moved to an internal node, and the range switch moved from the Q side to the level of IIN. A fresh reviewer worked cases through the change against the specification before it was kept.
+The section's bottom plates moved to an internal node, and the range switch moved from the Q side to the level of IIN. The change was reviewed against the specification alone, with worked cases and short simulations of the switch devices, before it was kept.
 
 .. list-table::
    :header-rows: 1
