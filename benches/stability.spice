@@ -44,13 +44,20 @@ xbias vdd vss idac iin q vcas linquad_bias
 xcore vdd vss iin q r gate linquad_core
 xcap vdd vss iin q rng rngb linquad_capbank
 xout vdd vss r iout idac vcas linquad_out
-cest_iin_plates iin vss 0.45p
+* the same wire-load estimates as the top netlist; keep the two lists equal
+cest_iin_plates iin vss 0.1p
 cest_iin_route iin vss 50f
 cest_q_route q vss 100f
 cest_r_route r vss 20f
 cest_iout_route iout vss 50f
 cest_idac_route idac vss 70f
 cest_vcas_route vcas vss 20f
+cest_rng_route rng vss 30f
+cest_rngb_route rngb vss 30f
+cest_c0_route c0 vss 20f
+cest_c1_route c1 vss 20f
+cest_c2_route c2 vss 20f
+cest_c3_route c3 vss 20f
 
 * probe: voltage in series from the gate towards IIN, current into the gate
 iprobe 0 gate dc 0 ac {iac}

@@ -28,7 +28,7 @@ All figures below are from the schematic with estimated wire loads, not from an 
 | Gain at f, dB (trim) | ±1.5 (project) | -0.22 / 0.01 | -0.69 / -0.44 | -0.05 / 0.20 | -0.27 / -0.04 | -1.04 / -0.67 |
 | Supply current, µA (trim) | ≤ 100 at typ | 88.7 / 88.7 | 72.6 / 72.6 | 97.8 / 97.8 | 139.1 / 139.1 | 49.5 / 56.5 |
 | Core branch current, µA (trim) | | 21.3 | 17.2 | 23.7 | 33.1 | 11.9 / 13.6 |
-| Phase margin of the core loop, deg (stability) | ≥ 45 | 92.1 | 92.9 | 91.6 | 94.6 | 89.8 |
+| Phase margin of the core loop, deg (stability) | ≥ 45 | 93.3 | 94.0 | 92.9 | 95.7 | 91.1 |
 | Largest code step, deg (steps) | ≤ 3 (stretch) | 6.18 | 5.85 | 6.42 | 5.93 | 5.85 |
 | Range switch on-resistance, Ω (switch) | ≤ 100 (project) | 19.4 | 79.5 | 11.6 | 51.3 | 10.6 |
 | V(IIN) - Vdsat of the sink, mV (op) | ≥ 50 (project) | 170 | 267 | 80 | 158 | 188 |
