@@ -32,5 +32,26 @@ corners:
 		signoff sim $(CONFIG) trim --corner $$corner || exit 1; \
 	done
 
+# draw the core and the capacitor bank into build/gds
+.PHONY: layout layout-png
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+layout:
+	$(KLAYOUT_PYTHON) layout/linquad_core.py
+
+# pictures of the drawn cells for the documents
+layout-png: layout
+	$(KLAYOUT_PYTHON) layout/linquad_core.py --png
+
 clean:
 	rm -rf build
+
+# shortest benches at the crossings of the specification's ranges, outside CI
+.PHONY: crossings
+crossings:
+	$(PYTHON) -m linquad.crossings
+
+# LU.b and wide-metal spacing on the drawn core and bank
+.PHONY: kit-rules
+kit-rules:
+	$(PYTHON) layout/kit_rules.py --check build/gds/linquad_core.gds build/gds/linquad_capbank.gds

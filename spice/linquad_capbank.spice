@@ -53,9 +53,6 @@ xcs32 Q S cap_cmim w=35.9u l=35.9u  ; 1.93 pF square unit
 xcs33 Q S cap_cmim w=35.9u l=35.9u  ; 1.93 pF square unit
 xcs34 Q S cap_cmim w=35.9u l=35.9u  ; 1.93 pF square unit
 
-* bottom plates of the section, about 44,000 um2 of Metal5, an estimate until the bank is drawn
-cest_s_plates S VSS 0.45p
-
 * range switch, on for RANGE low
 xmsw S RNGB P VSS sg13_lv_nmos w=100u l=0.13u ng=10  ; under 100 Ohm up to V(P) = 0.45 V at ss, 1.08 V, -40 C, 10 um fingers with the shared drain on S
 
