@@ -24,7 +24,8 @@ STEPS_PER_CYCLE = 400
 PEAK_INPUT = 1e-6
 
 TRANSFER = "i(vload)/i(vsrc)"
-BRANCH = "@n.xdut.xcore.xm2.nsg13_lv_nmos[ids]"
+# M2 is drawn and renumbered by extraction, so its current is read from the Q source that feeds it
+BRANCH = "+".join(f"@n.xdut.xchain.xbias.xmq{unit}.nsg13_lv_pmos[ids]" for unit in range(1, 5))
 OPERATING_POINT = ["op", f"let ibranch = {BRANCH}", "wrdata {op} ibranch v(code0) v(code1) v(code2) v(code3)"]
 
 
@@ -84,7 +85,7 @@ class Corner:
         return paths
 
     def operating_point(self, path, code):
-        """Return the M2 current of an operating point, once the CODE pins are seen to carry code."""
+        """Return the branch current of an operating point, once the CODE pins are seen to carry code."""
         _, branch, *bits = measure.read_wrdata(path, 5)
         carried = sum(2**bit for bit, volts in enumerate(bits) if volts[0] > self.vdd / 2)
         if carried != code:
@@ -101,7 +102,7 @@ def figure(name, value):
 
 
 def search_codes(corner, range_, frequency):
-    """Return the M2 current and the AC transfer at frequency for every code, from one ngspice run."""
+    """Return the branch current and the AC transfer at frequency for every code, from one ngspice run."""
     control = []
     for code in CODES:
         control += [f"alterparam code={code}", "reset"]
@@ -126,7 +127,7 @@ def search_codes(corner, range_, frequency):
 
 
 def sweep(corner, range_, frequency, code):
-    """Return the M2 branch current at the operating point and the transfer over f/5 to 3f."""
+    """Return the branch current at the operating point and the transfer over f/5 to 3f."""
     control = [
         *OPERATING_POINT,
         f"ac dec {SWEEP_POINTS_PER_DECADE} {frequency / 5:g} {3 * frequency:g}",
@@ -165,7 +166,7 @@ def trim_range(corner, range_):
     progress(f"corner {corner.name}, range {range_}, code search at {frequency / 1e3:g} kHz")
     branches, transfers = search_codes(corner, range_, frequency)
     lags = measure.ac_lag_deg(transfers)
-    progress(f"range {range_} M2 current in uA by code 0 to 15: " + " ".join(f"{1e6 * branch:.2f}" for branch in branches))
+    progress(f"range {range_} branch current in uA by code 0 to 15: " + " ".join(f"{1e6 * branch:.2f}" for branch in branches))
     progress(f"range {range_} lag in deg by code 0 to 15: " + " ".join(f"{lag:.2f}" for lag in lags))
     code = int(np.argmin(np.abs(lags - TARGET_DEG)))
     figure("range", range_)
@@ -185,9 +186,10 @@ def trim_range(corner, range_):
     figure("phase_lag_deg", measure.phase_lag_deg(time, source, load, frequency, MEASURED_CYCLES))
     figure("thd_pct", measure.thd_pct(time, load, frequency, MEASURED_CYCLES))
     figure("idd_ua", -1e6 * measure.average(time, supply, frequency, MEASURED_CYCLES))
+    figure("load_dc_ua", 1e6 * measure.average(time, load, frequency, MEASURED_CYCLES))
 
     # report the core branch
-    progress(f"range {range_}, operating point of the core transistor M2 at code {code}")
+    progress(f"range {range_}, branch current at code {code}")
     figure("ibranch_ua", 1e6 * branch)
 
 

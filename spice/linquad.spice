@@ -1,17 +1,17 @@
 * linquad quadrature phase shifter
 
-.subckt linquad VDD VSS IIN IOUT IREF RANGE CODE0 CODE1 CODE2 CODE3
+* signal chain, with the gate of M2 as the port G so a loop-gain bench can open it
+.subckt linquad_chain VDD VSS IIN IOUT IREF RANGE CODE0 CODE1 CODE2 CODE3 G
 
 xdrv VDD VSS RANGE CODE0 CODE1 CODE2 CODE3 RNG RNGB C0 C0B C1 C1B C2 C2B C3 C3B linquad_drivers
 xdac VDD VSS IREF C0 C0B C1 C1B C2 C2B C3 C3B IDAC linquad_dac
 xbias VDD VSS IDAC IIN Q VCAS linquad_bias
-xcore VDD VSS IIN Q R IIN linquad_core
+xcore VDD VSS IIN Q R G linquad_core
 xcap VDD VSS IIN Q RNG RNGB linquad_capbank
 xout VDD VSS R IOUT IDAC VCAS linquad_out
 
-* wire loads, estimates until the core is drawn
-* The bottom plates of Cu (about 13,300 um2 of Metal5) sit on IIN, and the kit's cap_cmim carries no plate parasitic.
-cest_iin_plates IIN VSS 0.1p
+* wire loads between the blocks, estimates until the macro is drawn
+* The core and the bank are drawn, and their own wiring and plates come from their extraction.
 cest_iin_route IIN VSS 50f
 cest_q_route Q VSS 100f
 cest_r_route R VSS 20f
@@ -25,4 +25,8 @@ cest_c1_route C1 VSS 20f
 cest_c2_route C2 VSS 20f
 cest_c3_route C3 VSS 20f
 
+.ends linquad_chain
+
+.subckt linquad VDD VSS IIN IOUT IREF RANGE CODE0 CODE1 CODE2 CODE3
+xchain VDD VSS IIN IOUT IREF RANGE CODE0 CODE1 CODE2 CODE3 IIN linquad_chain
 .ends linquad
