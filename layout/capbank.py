@@ -8,15 +8,16 @@ ROWS, COLUMNS = 4, 11
 FIXED_ROWS = range(1, 3)
 FIXED_COLUMNS = range(3, 8)
 
-# The bottom row of dummies sits further down, to leave room for the via landings of P, S and Q.
-LOWER_GAP = 6.0
-LOWER_ROW = -(UNIT + 2 * PLATE_MARGIN + LOWER_GAP)
+# Dummy strips ring the array at its own gap, so each outer unit sees a MIM edge across the same space as
+# inside. Their width is a judgement, since the kit only asks 1.14 um and 1.3 um2 of a MIM (MIM.a, MIM.f).
+STRIP = 7.0
+STRIP_PITCH = STRIP + 2 * PLATE_MARGIN + GAP
 
 BRIDGE = 10.0
 LINE = 1.0
 
 # switch and ties below the array
-DEVICE_TOP = LOWER_ROW - PLATE_MARGIN - 6.0
+DEVICE_TOP = -STRIP_PITCH - PLATE_MARGIN - 6.0
 SWITCH_FINGER = 10.0
 TIE_WIDTH = 4.0
 SHORT = 0.13
@@ -27,8 +28,16 @@ TAP = DEVICE_TOP - SWITCH_FINGER - 5.5
 
 
 def unit_origin(row, column):
-    y = LOWER_ROW if row < 0 else row * PITCH
-    return column * PITCH, y
+    x = -STRIP_PITCH if column < 0 else column * PITCH
+    y = -STRIP_PITCH if row < 0 else row * PITCH
+    return x, y
+
+
+def unit_size(row, column):
+    """MIM width and length of a unit, the dummies at the edge being strips."""
+    width = STRIP if column in (-1, COLUMNS) else UNIT
+    length = STRIP if row in (-1, ROWS) else UNIT
+    return width, length
 
 
 def role(row, column):
@@ -42,7 +51,8 @@ def role(row, column):
 def plate(row, column):
     """Bottom plate (Metal5) of a unit."""
     x, y = unit_origin(row, column)
-    return x - PLATE_MARGIN, y - PLATE_MARGIN, x + UNIT + PLATE_MARGIN, y + UNIT + PLATE_MARGIN
+    width, length = unit_size(row, column)
+    return x - PLATE_MARGIN, y - PLATE_MARGIN, x + width + PLATE_MARGIN, y + length + PLATE_MARGIN
 
 
 def bottom_net(row, column):
@@ -57,10 +67,11 @@ def draw_capbank(drawing):
     cell = drawing.new_cell("linquad_capbank")
     units = [(row, column) for row in range(-1, ROWS + 1) for column in range(-1, COLUMNS + 1)]
 
-    # place every unit, dummies included
+    # place every unit and dummy strip
     for row, column in units:
         x, y = unit_origin(row, column)
-        drawing.pcell(cell, "cmim", x, y, w=f"{UNIT:g}u", l=f"{UNIT:g}u")
+        width, length = unit_size(row, column)
+        drawing.pcell(cell, "cmim", x, y, w=f"{width:g}u", l=f"{length:g}u")
 
     # join neighbouring plates of one net, the bottom plates on Metal5 and the top plates on TopMetal1
     for row, column in units:
@@ -78,21 +89,26 @@ def draw_capbank(drawing):
                 else:
                     drawing.box(cell, "Metal5", x1, y2, x2, oy1)
             if top_net(row, column) == top_net(*other):
+                # Narrow the bridge between strips, so it stays on their top plates.
                 if beside:
                     middle = (y1 + y2) / 2
-                    drawing.box(cell, "TopMetal1", x2 - 2, middle - BRIDGE / 2, ox1 + 2, middle + BRIDGE / 2)
+                    half = min(BRIDGE, y2 - y1 - 4) / 2
+                    drawing.box(cell, "TopMetal1", x2 - 2, middle - half, ox1 + 2, middle + half)
                 else:
                     middle = (x1 + x2) / 2
-                    drawing.box(cell, "TopMetal1", middle - BRIDGE / 2, y2 - 2, middle + BRIDGE / 2, oy1 + 2)
+                    half = min(BRIDGE, x2 - x1 - 4) / 2
+                    drawing.box(cell, "TopMetal1", middle - half, y2 - 2, middle + half, oy1 + 2)
 
     # lines from the plates down to the switches, dropped to Metal4 below the first row
-    gap_bottom = LOWER_ROW + UNIT + PLATE_MARGIN + 0.8
+    # Centre the 1.6 um Q pad in the gap above the lower strips, to keep it clear of the S plate.
+    gap_bottom = plate(-1, 0)[3] + (GAP - 1.6) / 2
     p_x = 4 * PITCH + UNIT + PLATE_MARGIN + GAP / 2
     drawing.box(cell, "Metal5", p_x - LINE / 2, gap_bottom, p_x + LINE / 2, PITCH)
     s_x = 5 * PITCH + 8.0
     drawing.box(cell, "Metal5", s_x - LINE / 2, gap_bottom, s_x + LINE / 2, 0.0)
     q_x = 5 * PITCH + 28.0
-    drawing.box(cell, "TopMetal1", q_x - 1.0, gap_bottom, q_x + 1.0, 2.0)
+    # Start the Q line 0.3 um up, to keep it 1.64 um (TM1.b) from the top plate of the strip below.
+    drawing.box(cell, "TopMetal1", q_x - 1.0, gap_bottom + 0.3, q_x + 1.0, 2.0)
     drawing.box(cell, "Metal5", q_x - 0.8, gap_bottom, q_x + 0.8, gap_bottom + 1.6)
     drawing.square(cell, "TopVia1", q_x, gap_bottom + 1.0, 0.42)
     lines = {"P": p_x, "S": s_x, "Q": q_x}
@@ -101,11 +117,12 @@ def draw_capbank(drawing):
         drawing.box(cell, "Metal4", x - LINE / 2, LOWER_TRACKS[net] - 0.2, x + LINE / 2, gap_bottom + 0.8)
         drawing.via_stack(cell, x, LOWER_TRACKS[net], "Metal2", "Metal4")
 
-    # tie the dummy top plates to their bottom plates at the lower left corner
+    # tie the dummy top plates to their bottom plates below the lower left corner
     x1, y1, x2, y2 = plate(-1, -1)
-    drawing.box(cell, "Metal5", x1 + 5, y1 - 3, x1 + 8, y1)
-    drawing.box(cell, "TopMetal1", x1 + 4.5, y1 - 3.5, x1 + 8.5, y1 + 3)
-    drawing.square(cell, "TopVia1", x1 + 6.5, y1 - 1.5, 0.42)
+    middle = (x1 + x2) / 2
+    drawing.box(cell, "Metal5", middle - 1.5, y1 - 3, middle + 1.5, y1)
+    drawing.box(cell, "TopMetal1", middle - 2, y1 - 3.5, middle + 2, y1 + 3)
+    drawing.square(cell, "TopVia1", middle, y1 - 1.5, 0.42)
 
     draw_switches(drawing, cell, lines)
     return cell

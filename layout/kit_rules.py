@@ -2,6 +2,7 @@
 # Kit rule checks on drawn cells
 
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -18,6 +19,10 @@ PSD = (14, 0)
 NWELL = (31, 0)
 PWELL_BLOCK = (46, 21)
 IND = (27, 0)
+GATPOLY = (5, 0)
+MIM = (36, 0)
+POLYRES = (128, 0)
+RES = (24, 0)
 
 LU_B_LIMIT_UM = 20.0
 
@@ -91,6 +96,113 @@ def region(layout, top, layer):
     shapes = db.Region(top.begin_shapes_rec(index))
     shapes.merge()
     return shapes
+
+
+# drawn and extracted devices
+
+DEVICE_KINDS = ("nmos", "pmos", "cap_cmim")
+
+
+def drawn_devices(layout, top):
+    # Count one MOS per gate, as the extraction splits fingers into devices, and
+    # take pSD over the gate as p-channel, as the kit's LVS deck does.
+    gates = region(layout, top, GATPOLY) & region(layout, top, ACTIV)
+    gates -= region(layout, top, POLYRES) + region(layout, top, RES)
+    psd = region(layout, top, PSD)
+    return {"nmos": gates.not_overlapping(psd).count(),
+            "pmos": gates.overlapping(psd).count(),
+            "cap_cmim": region(layout, top, MIM).count()}
+
+
+def read_netlist(path):
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"{path}: no netlist file of that name")
+    try:
+        text = path.read_text()
+    except UnicodeDecodeError:
+        raise CheckError(f"{path}: not a text netlist") from None
+
+    # join continuation lines
+    lines = []
+    for number, line in enumerate(text.splitlines(), 1):
+        line = line.split("$")[0].strip()
+        if line.startswith("+") and lines:
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:])
+        elif line and not line.startswith("*"):
+            lines.append((number, line))
+
+    subcircuits = {}
+    name = None
+    for number, line in lines:
+        words = re.sub(r"\s*=\s*", "=", line).split()
+        keyword = words[0].lower()
+        where = f"{path}:{number}"
+        if keyword == ".subckt":
+            if name is not None or len(words) < 2:
+                raise CheckError(f"{where}: unexpected .subckt")
+            name = words[1].lower()
+            if name in subcircuits:
+                raise CheckError(f"{where}: subcircuit {name} is defined twice")
+            subcircuits[name] = {kind: 0 for kind in DEVICE_KINDS}
+        elif keyword == ".ends":
+            if name is None:
+                raise CheckError(f"{where}: .ends outside a subcircuit")
+            name = None
+        elif name is None:
+            # only control lines stand between subcircuits
+            if not keyword.startswith("."):
+                raise CheckError(f"{where}: cannot read the line '{line}' outside a subcircuit")
+        elif keyword[0] in "cr":
+            # parasitic wire capacitors and resistors
+            continue
+        elif keyword[0] == "x":
+            kind, count = device(words, where)
+            subcircuits[name][kind] += count
+        else:
+            raise CheckError(f"{where}: cannot read the line '{line}'")
+    if name is not None:
+        raise CheckError(f"{path}: subcircuit {name} has no .ends")
+    return subcircuits
+
+
+def device(words, where):
+    positional = [word for word in words[1:] if "=" not in word]
+    values = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
+    if len(positional) < 2:
+        raise CheckError(f"{where}: device {words[0]} has no nodes or no model")
+    model = positional[-1].lower()
+    if model == "cap_cmim":
+        kind = "cap_cmim"
+    elif model.endswith("_nmos") or model.endswith("_pmos"):
+        kind = model[-4:]
+    else:
+        raise CheckError(f"{where}: device {words[0]} of model {model} is not counted on the drawn layers")
+
+    count = 1
+    for key in ("m", "ng") if kind != "cap_cmim" else ("m",):
+        value = values.get(key, "1")
+        if not re.fullmatch(r"[1-9]\d*", value):
+            raise CheckError(f"{where}: device {words[0]} has {key}={value}, not a whole number")
+        count *= int(value)
+    return kind, count
+
+
+def describe(counts):
+    return ", ".join(f"{counts[kind]} {kind}" for kind in DEVICE_KINDS)
+
+
+def compare_devices(layout, top, subcircuits, path):
+    label = top.name
+    drawn = drawn_devices(layout, top)
+    say(f"  {label}: drawn {describe(drawn)}")
+    extracted = subcircuits.get(label.lower())
+    if extracted is None:
+        raise CheckError(f"{label}: no subcircuit of that name in {path}")
+    say(f"  {label}: netlist {describe(extracted)}")
+    if drawn != extracted:
+        raise CheckError(f"{label}: drawn devices differ from the netlist in {path}, "
+                         "so the layout is not the circuit that was simulated")
 
 
 # LU.b
@@ -250,20 +362,45 @@ def wide_spacing(layout, top, label):
 
 
 def main(arguments):
-    judge = "--check" in arguments
-    paths = [argument for argument in arguments if argument != "--check"]
+    usage = "usage: kit_rules.py [--check] [--netlist NETLIST] CELL.gds [CELL.gds ...]"
+    judge = False
+    netlist = None
+    paths = []
+    words = iter(arguments)
+    for word in words:
+        if word == "--check":
+            judge = True
+        elif word == "--netlist":
+            netlist = next(words, None)
+            if not netlist:
+                raise CheckError(usage)
+        elif word.startswith("-"):
+            raise CheckError(f"unknown option {word}; {usage}")
+        else:
+            paths.append(word)
     if not paths:
-        raise CheckError("usage: kit_rules.py [--check] CELL.gds [CELL.gds ...]")
+        raise CheckError(usage)
+
+    # compare the devices of every cell before measuring any of them
+    cells = []
+    if netlist is None:
+        say("no --netlist given, so the drawn devices are not compared with a netlist")
+    else:
+        subcircuits = read_netlist(netlist)
+        say(f"reading {netlist}: {count_of(len(subcircuits), 'subcircuit')}")
+    for path in paths:
+        layout, top = load(path)
+        say(f"reading {path}: top cell {top.name}, database unit {layout.dbu:g} um")
+        if netlist is not None:
+            compare_devices(layout, top, subcircuits, netlist)
+        cells.append((layout, top))
 
     lu_b_worst = None
     lu_b_violations = 0
     margins = []
     wide_violations = 0
-    for path in paths:
-        layout, top = load(path)
+    for layout, top in cells:
         label = top.name
-        say(f"reading {path}: top cell {label}, database unit {layout.dbu:g} um")
-
         say(f"checking LU.b on {label}")
         found = lu_b(layout, top, label)
         if found is not None:

@@ -174,3 +174,105 @@ def test_check_option_judges_counts(layouts, name, status):
     print(result.stdout)
     assert result.returncode == status
     assert "wide_space_violations = " in result.stdout
+
+
+# drawn devices against the netlist
+
+DEVICES = (Path(__file__).parent / "cases" / "kit_rule_devices.spice").read_text()
+
+
+def with_netlist(folder, text, *names):
+    netlist = folder / "netlist.spice"
+    netlist.write_text(text)
+    paths = [str(folder / f"{name}.gds") for name in names]
+    result = subprocess.run([sys.executable, str(SCRIPT), "--netlist", str(netlist), *paths],
+                            capture_output=True, text=True, cwd=ROOT)
+    print(result.stdout)
+    print(result.stderr)
+    figures = [line for line in result.stdout.splitlines() if FIGURE.match(line)]
+    return result, figures
+
+
+def test_matching_netlist_passes(layouts, tmp_path):
+    print("two n-channel fingers, one p-channel device and two MIM units, drawn and listed")
+    result, figures = with_netlist(tmp_path, DEVICES, layouts / "devices")
+    assert result.returncode == 0, result.stderr
+    assert len(figures) == len(FIGURES)
+    assert "devices: drawn 2 nmos, 1 pmos, 2 cap_cmim" in result.stdout
+    assert "devices: netlist 2 nmos, 1 pmos, 2 cap_cmim" in result.stdout
+
+
+def test_fingers_counted_from_ng(layouts, tmp_path):
+    print("both n-channel fingers as one device with ng=2")
+    text = DEVICES.replace("X1 VSS G A VSS sg13_lv_nmos ad=0.2p pd=1.4u as=0.2p ps=1.4u w=1u l=0.13u pre_layout=0\n", "")
+    text = text.replace("w=1u l=0.13u pre_layout=0", "w=1u l=0.13u\n+ ng=2 pre_layout=0", 1)
+    result, figures = with_netlist(tmp_path, text, layouts / "devices")
+    assert result.returncode == 0, result.stderr
+    assert len(figures) == len(FIGURES)
+
+
+def test_two_cells_need_both_subcircuits(layouts, tmp_path):
+    print("devices and m1_e_pass against one netlist")
+    result, figures = with_netlist(tmp_path, DEVICES + ".subckt m1_e_pass A\n.ends m1_e_pass\n",
+                                   layouts / "devices", layouts / "m1_e_pass")
+    assert result.returncode == 0, result.stderr
+    assert len(figures) == len(FIGURES)
+
+
+def remove_line(text, start):
+    lines = text.splitlines(keepends=True)
+    return "".join(line for line in lines if not line.startswith(start))
+
+
+@pytest.mark.parametrize("case, text", [
+    ("n-channel finger missing", remove_line(DEVICES, "X1 ")),
+    ("p-channel device missing", remove_line(DEVICES, "X2 ")),
+    ("MIM unit missing", remove_line(DEVICES, "X4 ")),
+    ("extra MIM unit", DEVICES.replace("X4 A B", "X5 A B cap_cmim l=5u w=5u\nX4 A B")),
+    ("p-channel listed as n-channel", DEVICES.replace("VDD sg13_lv_pmos", "VDD sg13_lv_nmos")),
+    ("three fingers from ng", DEVICES.replace("w=1u l=0.13u", "w=1u l=0.13u ng=2", 1)),
+    ("cell missing", DEVICES.replace("devices", "other")),
+    ("empty netlist", ""),
+    ("text, not a netlist", "this is not a netlist\n"),
+    ("cut short", DEVICES[: DEVICES.index("X3 ")]),
+    ("garbled device line", DEVICES.replace("X2 B G VDD VDD sg13_lv_pmos", "X2 sg13_lv_pmos")),
+    ("garbled line", DEVICES.replace("X3 A B", "#%! A B")),
+    ("unknown model", DEVICES.replace("cap_cmim l=5u w=5u\nX4", "rppd l=5u w=5u\nX4")),
+    ("finger count not a number", DEVICES.replace("w=1u l=0.13u", "w=1u l=0.13u ng=two", 1)),
+    ("stray .ends", ".ends\n" + DEVICES),
+    ("cell listed twice", DEVICES + DEVICES),
+])
+def test_netlist_mismatch_fails(layouts, tmp_path, case, text):
+    print(f"{case}: must fail with no figures")
+    result, figures = with_netlist(tmp_path, text, layouts / "devices")
+    assert result.returncode != 0
+    assert figures == []
+    assert "error" in result.stderr
+
+
+def test_second_cell_missing_fails(layouts, tmp_path):
+    print("devices and m1_e_pass against a netlist without m1_e_pass")
+    result, figures = with_netlist(tmp_path, DEVICES, layouts / "devices", layouts / "m1_e_pass")
+    assert result.returncode != 0
+    assert figures == []
+    assert "m1_e_pass" in result.stderr
+
+
+@pytest.mark.parametrize("arguments", [
+    ["--netlist", "tests/cases/no_such_netlist.spice"],
+    ["--netlist", "layout"],
+    ["--netlist"],
+    ["--netlist", "tests/cases/kit_rule_devices.spice", "--frobnicate"],
+])
+def test_netlist_option_fails(layouts, arguments):
+    print(f"{' '.join(arguments)}: must fail with no figures")
+    if arguments[-1] == "--netlist":
+        arguments = [str(layouts / "devices.gds"), *arguments]
+    else:
+        arguments = [*arguments, str(layouts / "devices.gds")]
+    result = subprocess.run([sys.executable, str(SCRIPT), *arguments],
+                            capture_output=True, text=True, cwd=ROOT)
+    print(result.stderr)
+    assert result.returncode != 0
+    assert not any(FIGURE.match(line) for line in result.stdout.splitlines())
+    assert "error" in result.stderr

@@ -9,6 +9,8 @@ ACTIV = (1, 0)
 CONT = (6, 0)
 PSD = (14, 0)
 NWELL = (31, 0)
+GATPOLY = (5, 0)
+MIM = (36, 0)
 METAL = {
     "Metal1": (8, 0),
     "Metal2": (10, 0),
@@ -175,6 +177,27 @@ def m2_notch(cell):
 @case("wide_no_pair", wide_baseline=False)
 def wide_no_pair(cell):
     box(cell, METAL["Metal1"], 0, 0, 1, 5)
+
+
+# devices matching tests/cases/kit_rule_devices.spice
+
+@case("devices")
+def devices(cell):
+    # two n-channel fingers and their tie
+    tie(cell, -3, 0)
+    nplus(cell, 0, 0, 3, 1)
+    box(cell, GATPOLY, 0.8, -0.2, 0.93, 1.2)
+    box(cell, GATPOLY, 2.0, -0.2, 2.13, 1.2)
+
+    # one p-channel device in its well
+    box(cell, NWELL, -0.5, 3.5, 3.5, 5.5)
+    box(cell, ACTIV, 0, 4, 3, 5)
+    box(cell, PSD, -0.2, 3.8, 3.2, 5.2)
+    box(cell, GATPOLY, 1.4, 3.8, 1.53, 5.2)
+
+    # two MIM units
+    box(cell, MIM, 10, 0, 15, 5)
+    box(cell, MIM, 17, 0, 22, 5)
 
 
 # writing
