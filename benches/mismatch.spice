@@ -20,6 +20,11 @@ reset
 ac lin 1 2meg 2meg
 let phase_high_deg = -180/pi*ph(i(vload)/i(vsrc))
 print phase_high_deg
+
+* DC into the load, positive out of IOUT
+op
+let load_dc_ua = 1e6*i(vload)
+print load_dc_ua
 .endc
 
 .end

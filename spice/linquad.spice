@@ -5,10 +5,10 @@
 
 xdrv VDD VSS RANGE CODE0 CODE1 CODE2 CODE3 RNG RNGB C0 C0B C1 C1B C2 C2B C3 C3B linquad_drivers
 xdac VDD VSS IREF C0 C0B C1 C1B C2 C2B C3 C3B IDAC linquad_dac
-xbias VDD VSS IDAC IIN Q VCAS linquad_bias
+xbias VDD VSS IDAC IIN Q VCAS NREF linquad_bias
 xcore VDD VSS IIN Q R G linquad_core
 xcap VDD VSS IIN Q RNG RNGB linquad_capbank
-xout VDD VSS R IOUT IDAC VCAS linquad_out
+xout VDD VSS R IOUT IDAC VCAS NREF linquad_out
 
 * wire loads between the blocks, estimates until the macro is drawn
 * The core and the bank are drawn, and their own wiring and plates come from their extraction.
@@ -18,6 +18,7 @@ cest_r_route R VSS 20f
 cest_iout_route IOUT VSS 50f
 cest_idac_route IDAC VSS 70f
 cest_vcas_route VCAS VSS 20f
+cest_nref_route NREF VSS 30f
 cest_rng_route RNG VSS 30f
 cest_rngb_route RNGB VSS 30f
 cest_c0_route C0 VSS 20f

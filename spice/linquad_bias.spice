@@ -1,30 +1,43 @@
 * linquad bias block
 
-.subckt linquad_bias VDD VSS IDAC P Q VCAS
+.subckt linquad_bias VDD VSS IDAC P Q VCAS NREF
 
-* PMOS unit diode, its gate line leaves on IDAC for the output's standing source
-xmpd IDAC IDAC VDD VDD sg13_lv_pmos w=30u l=2u ng=3 $ gm/Id 16 at code 7 for a low Vdsat, 10u fingers stay inside the model's width range
+* PMOS reference diode, its gate line leaves on IDAC for the output's standing source
+xmpd IDAC IDAC VDD VDD sg13_lv_pmos w=10u l=2u ng=1 $ one 10 um finger, the unit of every PMOS mirror
 
-* Q source, four PMOS units
+* Q source, twelve fingers, I = 12 IDAC
 * 240 um^2 in total, VSD - Vdsat of -20 to +53 mV at V(Q) = 0.93 V on the 1.08 V supply
 xmq1 Q IDAC VDD VDD sg13_lv_pmos w=30u l=2u ng=3
 xmq2 Q IDAC VDD VDD sg13_lv_pmos w=30u l=2u ng=3
 xmq3 Q IDAC VDD VDD sg13_lv_pmos w=30u l=2u ng=3
 xmq4 Q IDAC VDD VDD sg13_lv_pmos w=30u l=2u ng=3
 
-* NMOS reference leg
-xmpn NREF IDAC VDD VDD sg13_lv_pmos w=30u l=2u ng=3 $ one more PMOS unit
-xmnd NREF NREF VSS VSS sg13_lv_nmos w=12u l=3u ng=2 $ VGS near V(P) so the sink copies it at a similar drain voltage
+* NMOS reference leg, IDAC
+xmpn NREF IDAC VDD VDD sg13_lv_pmos w=10u l=2u ng=1 $ one PMOS finger
+xmnd NREF NREF VSS VSS sg13_lv_nmos w=6u l=3u ng=1 $ one finger of the sink, VGS near V(P) so the sink copies it at a similar drain voltage
 
-* P sink, four NMOS units
-* 144 um^2 in total, gm/Id 12 to 25, V(P) - Vdsat at least 70 mV at V(P) = 0.25 V
-xmp1 P NREF VSS VSS sg13_lv_nmos w=12u l=3u ng=2
-xmp2 P NREF VSS VSS sg13_lv_nmos w=12u l=3u ng=2
-xmp3 P NREF VSS VSS sg13_lv_nmos w=12u l=3u ng=2
-xmp4 P NREF VSS VSS sg13_lv_nmos w=12u l=3u ng=2
+* P sink, twelve fingers of 6 um, I = 12 IDAC
+* 216 um^2 in total, gm/Id 12 to 25, V(P) - Vdsat at least 70 mV at V(P) = 0.25 V
+xmp1 P NREF VSS VSS sg13_lv_nmos w=18u l=3u ng=3
+xmp2 P NREF VSS VSS sg13_lv_nmos w=18u l=3u ng=3
+xmp3 P NREF VSS VSS sg13_lv_nmos w=18u l=3u ng=3
+xmp4 P NREF VSS VSS sg13_lv_nmos w=18u l=3u ng=3
 
-* cascode gate bias
-xmpc VCAS IDAC VDD VDD sg13_lv_pmos w=10u l=2u ng=1 $ one finger of the PMOS unit, Idac/3
-xmnc VCAS VCAS VSS VSS sg13_lv_nmos w=0.3u l=2u ng=1 $ moderate inversion, so VCAS follows the code more gently and X clears the Vdsat of MO at code 0
+* NREF decoupling, eight NMOS gates of 10u x 10u, about 6 pF at V(NREF)
+* The P sink and the split sink couple the signal at P and R into NREF through their gate-drain overlap,
+* and the one-finger diode leaves NREF at about 25 kOhm. Without the gates this made a pole-zero pair near
+* 1.5 f in the high range that moved the lag by 0.5 degree at slow_hot.
+xcn1 VSS NREF VSS VSS sg13_lv_nmos w=10u l=10u ng=1
+xcn2 VSS NREF VSS VSS sg13_lv_nmos w=10u l=10u ng=1
+xcn3 VSS NREF VSS VSS sg13_lv_nmos w=10u l=10u ng=1
+xcn4 VSS NREF VSS VSS sg13_lv_nmos w=10u l=10u ng=1
+xcn5 VSS NREF VSS VSS sg13_lv_nmos w=10u l=10u ng=1
+xcn6 VSS NREF VSS VSS sg13_lv_nmos w=10u l=10u ng=1
+xcn7 VSS NREF VSS VSS sg13_lv_nmos w=10u l=10u ng=1
+xcn8 VSS NREF VSS VSS sg13_lv_nmos w=10u l=10u ng=1
+
+* cascode gate bias, IDAC
+xmpc VCAS IDAC VDD VDD sg13_lv_pmos w=10u l=2u ng=1 $ one PMOS finger
+xmnc VCAS VCAS VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1 $ balances the headroom of MO at code 0 against that of its cascode at code 15, at least 13 and 5 mV over the corners
 
 .ends linquad_bias

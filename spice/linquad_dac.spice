@@ -5,33 +5,35 @@
 * Cells are switched in series with their drain, so an off cell draws nothing and
 * C0B to C3B are left unconnected. No current is dumped into VDD.
 
-* reference diode, 25 units of 0.4 uA
-* 1u x 25u gives 25 um^2 per unit for matching, gm/Id 6.5 to 10 and Vdsat 0.19 to 0.28 V over corners
-xref01 IREF IREF VSS VSS sg13_lv_nmos w=1u l=25u ng=1
-xref02 IREF IREF VSS VSS sg13_lv_nmos w=1u l=25u ng=1
-xref03 IREF IREF VSS VSS sg13_lv_nmos w=1u l=25u ng=1
-xref04 IREF IREF VSS VSS sg13_lv_nmos w=1u l=25u ng=1
-xref05 IREF IREF VSS VSS sg13_lv_nmos w=1u l=25u ng=1
-xref06 IREF IREF VSS VSS sg13_lv_nmos w=1u l=25u ng=1
-xref07 IREF IREF VSS VSS sg13_lv_nmos w=1u l=25u ng=1
-xref08 IREF IREF VSS VSS sg13_lv_nmos w=1u l=25u ng=1
-xref09 IREF IREF VSS VSS sg13_lv_nmos w=1u l=25u ng=1
-xref10 IREF IREF VSS VSS sg13_lv_nmos w=1u l=25u ng=1
-xref11 IREF IREF VSS VSS sg13_lv_nmos w=1u l=25u ng=1
-xref12 IREF IREF VSS VSS sg13_lv_nmos w=1u l=25u ng=1
-xref13 IREF IREF VSS VSS sg13_lv_nmos w=1u l=25u ng=1
-xref14 IREF IREF VSS VSS sg13_lv_nmos w=1u l=25u ng=1
-xref15 IREF IREF VSS VSS sg13_lv_nmos w=1u l=25u ng=1
-xref16 IREF IREF VSS VSS sg13_lv_nmos w=1u l=25u ng=1
-xref17 IREF IREF VSS VSS sg13_lv_nmos w=1u l=25u ng=1
-xref18 IREF IREF VSS VSS sg13_lv_nmos w=1u l=25u ng=1
-xref19 IREF IREF VSS VSS sg13_lv_nmos w=1u l=25u ng=1
-xref20 IREF IREF VSS VSS sg13_lv_nmos w=1u l=25u ng=1
-xref21 IREF IREF VSS VSS sg13_lv_nmos w=1u l=25u ng=1
-xref22 IREF IREF VSS VSS sg13_lv_nmos w=1u l=25u ng=1
-xref23 IREF IREF VSS VSS sg13_lv_nmos w=1u l=25u ng=1
-xref24 IREF IREF VSS VSS sg13_lv_nmos w=1u l=25u ng=1
-xref25 IREF IREF VSS VSS sg13_lv_nmos w=1u l=25u ng=1
+* reference diode, 78 unit fingers, so each cell unit carries 10 uA / 78 = 0.128 uA
+* The unit is 1u x 25u (25 um^2 for matching). Three fingers a device keep the finger width of the cells,
+* and the low unit current keeps the bias legs that the DAC feeds small.
+xref01 IREF IREF VSS VSS sg13_lv_nmos w=3u l=25u ng=3
+xref02 IREF IREF VSS VSS sg13_lv_nmos w=3u l=25u ng=3
+xref03 IREF IREF VSS VSS sg13_lv_nmos w=3u l=25u ng=3
+xref04 IREF IREF VSS VSS sg13_lv_nmos w=3u l=25u ng=3
+xref05 IREF IREF VSS VSS sg13_lv_nmos w=3u l=25u ng=3
+xref06 IREF IREF VSS VSS sg13_lv_nmos w=3u l=25u ng=3
+xref07 IREF IREF VSS VSS sg13_lv_nmos w=3u l=25u ng=3
+xref08 IREF IREF VSS VSS sg13_lv_nmos w=3u l=25u ng=3
+xref09 IREF IREF VSS VSS sg13_lv_nmos w=3u l=25u ng=3
+xref10 IREF IREF VSS VSS sg13_lv_nmos w=3u l=25u ng=3
+xref11 IREF IREF VSS VSS sg13_lv_nmos w=3u l=25u ng=3
+xref12 IREF IREF VSS VSS sg13_lv_nmos w=3u l=25u ng=3
+xref13 IREF IREF VSS VSS sg13_lv_nmos w=3u l=25u ng=3
+xref14 IREF IREF VSS VSS sg13_lv_nmos w=3u l=25u ng=3
+xref15 IREF IREF VSS VSS sg13_lv_nmos w=3u l=25u ng=3
+xref16 IREF IREF VSS VSS sg13_lv_nmos w=3u l=25u ng=3
+xref17 IREF IREF VSS VSS sg13_lv_nmos w=3u l=25u ng=3
+xref18 IREF IREF VSS VSS sg13_lv_nmos w=3u l=25u ng=3
+xref19 IREF IREF VSS VSS sg13_lv_nmos w=3u l=25u ng=3
+xref20 IREF IREF VSS VSS sg13_lv_nmos w=3u l=25u ng=3
+xref21 IREF IREF VSS VSS sg13_lv_nmos w=3u l=25u ng=3
+xref22 IREF IREF VSS VSS sg13_lv_nmos w=3u l=25u ng=3
+xref23 IREF IREF VSS VSS sg13_lv_nmos w=3u l=25u ng=3
+xref24 IREF IREF VSS VSS sg13_lv_nmos w=3u l=25u ng=3
+xref25 IREF IREF VSS VSS sg13_lv_nmos w=3u l=25u ng=3
+xref26 IREF IREF VSS VSS sg13_lv_nmos w=3u l=25u ng=3
 
 * base cell, 7 units always on
 * The base switch is tied on so that every unit sees the same drain drop.

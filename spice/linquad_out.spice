@@ -1,22 +1,20 @@
 * linquad output mirror
 
-.subckt linquad_out VDD VSS R IOUT VP VCAS
+.subckt linquad_out VDD VSS R IOUT VP VCAS NB
 
-* mirror diode, replica of M2 at k = 1/4, fed by M3
-xmr R R VSS VSS sg13_lv_nmos w=4u l=2u ng=2
+* mirror input, fed by M3 at R
+* The split sink takes most of M3's current, so M3 runs at about 0.46 I with a high gm while MR carries
+* only about 0.13 I at a high gm/Id. MO then needs far less standing current for unity gain.
+xmr XR R VSS VSS sg13_lv_nmos w=4u l=2u ng=2 $ replica of M2 at k = 1/4
+xmrc R VCAS XR VSS sg13_lv_nmos w=10u l=0.5u ng=2 $ two fingers of the output cascode, holds the drain of MR at the level of X
+xmb R NB VSS VSS sg13_lv_nmos w=24u l=3u ng=4 $ four fingers of the P sink, 4 IDAC
 
-* output device, 11 times MR: M3 into MR gives about 0.37 of the core current per k, so 11 x 1/4 brings the gain to about 0 dB
-xmo X R VSS VSS sg13_lv_nmos w=44u l=2u ng=22
+* output device and cascode
+xmo X R VSS VSS sg13_lv_nmos w=48u l=2u ng=24 $ 12 x MR, gain of the chain near 0 dB
+xmc IOUT VCAS X VSS sg13_lv_nmos w=120u l=0.5u ng=24 $ 12 x MRC, wide for a low Vdsat since IOUT leaves about 0.4 V for two devices
 
-* low-voltage cascode, gm/Id near 20 so its VGS is about 0.33 V and X sits near 0.22 V with VCAS at 0.55 V
-xmc IOUT VCAS X VSS sg13_lv_nmos w=40u l=0.5u ng=8
-
-* standing source, five copies of the bias PMOS unit (1.25 I), so the load carries only the rest of the MO current
-* and IOUT stays above 0.3 V at code 15
-xms1 IOUT VP VDD VDD sg13_lv_pmos w=30u l=2u ng=3
-xms2 IOUT VP VDD VDD sg13_lv_pmos w=30u l=2u ng=3
-xms3 IOUT VP VDD VDD sg13_lv_pmos w=30u l=2u ng=3
-xms4 IOUT VP VDD VDD sg13_lv_pmos w=30u l=2u ng=3
-xms5 IOUT VP VDD VDD sg13_lv_pmos w=30u l=2u ng=3
+* standing source, 17 IDAC
+* MO carries 15.1 to 18.0 IDAC over the corners at the trimmed code, so the load sees the signal and a few uA of DC.
+xms IOUT VP VDD VDD sg13_lv_pmos w=170u l=2u ng=17 $ 17 fingers of the PMOS unit
 
 .ends linquad_out
