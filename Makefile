@@ -1,6 +1,7 @@
 # linquad build and checks
 
 CONFIG := signoff/linquad.toml
+CORE_CONFIG := signoff/linquad_core.toml
 PYTHON ?= python3
 
 .PHONY: all deps trim test unit signoff corners clean
@@ -9,25 +10,26 @@ all: test
 
 # install the Python packages the benches and tests import
 deps:
-	$(PYTHON) -m pip install --no-cache-dir --quiet numpy pytest
+	$(PYTHON) -m pip install --no-cache-dir --quiet numpy pytest klayout
 
 # trim bench at the typical corner, both ranges
-trim: deps
+trim: deps layout
 	signoff sim $(CONFIG) trim --corner typ
 
-# unit tests of the measurement code, then the whole sign-off
+# unit tests, the drawn cells, then the whole sign-off of both configurations
 test: unit signoff
 
 unit: deps
 	$(PYTHON) -m pytest -v tests
 
-signoff:
+signoff: layout
 	@echo "pending rows:"
 	@cat signoff/pending
+	signoff run $(CORE_CONFIG)
 	signoff run $(CONFIG)
 
 # one bench at every corner, while designing
-corners:
+corners: layout
 	for corner in typ slow fast slow_hot fast_cold; do \
 		signoff sim $(CONFIG) trim --corner $$corner || exit 1; \
 	done

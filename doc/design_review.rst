@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of linquad was reviewed before any circuit was drawn, and the one change to it since then was reviewed before it was kept. Each finding below names its failing case, its severity, the fix, and the run that covers it. The result column gives what the schematic showed at the typical corner, with the other corners where the finding is about them. Every figure comes from ``signoff sim signoff/linquad.toml BENCH --corner CORNER`` on the schematic with estimated wire loads, with BENCH and CORNER as named.
+The plan of linquad was reviewed before any circuit was drawn, and each change to it since then was reviewed before it was kept. The first circuit was reviewed once it met every row on the schematic. Each finding below names its failing case, its severity, the fix, and the run that covers it. The result column gives what the circuit showed at the typical corner, with the other corners where the finding is about them. Unless a row says otherwise, every figure comes from ``signoff run signoff/linquad.toml`` with the core and the capacitor bank simulated from their C-only extraction and the other blocks as schematics with estimated wire loads. Where a row names ``signoff sim signoff/linquad.toml BENCH --corner CORNER``, that single run made the figure.
 
 Plan review
 -----------
@@ -21,37 +21,37 @@ Plan review
      - critical
      - Cu sized at the trim point, N0 = 7 for a current span of 3.1, and a section of 3.4 Cu so both ranges trim to the same code.
      - trim at slow_hot and fast_cold
-     - Both ranges trim to the same code at typ (6), slow (4), fast (7) and slow_hot (14), and fast_cold trims to 0 (low range) and 1 (high range). The lag after trim lies within 87.98 to 91.37 degrees at every corner. The window is used nearly from end to end, so fast_cold has no code to spare below it.
+     - The trimmed codes are 6 / 6 at typ, 4 / 5 at slow, 7 / 7 at fast, 14 / 14 at slow_hot and 0 / 1 at fast_cold (low / high range). The lag after trim lies within 87.66 to 91.19 degrees at every corner. The window is used nearly from end to end, so fast_cold has no code to spare below it.
    * - R2
      - The current floor contradicted the mid-code budget, which put fast_cold at code 0 with 77 to 82 degrees or the supply at 106 uA.
      - high
      - The floor is stated at the code fast_cold trims to (at least 12 uA), with about 22 uA at typical.
      - trim at fast_cold (ibranch_ua beside thd_pct) and trim at typ (idd_ua)
-     - 11.9 uA at fast_cold code 0, just under the 12 uA floor, with 0.88 % THD against the 1 % limit. 88.7 uA of supply at typ code 6.
+     - 12.0 uA at fast_cold code 0, with 0.91 % THD against the 1 % limit (0.94 % in the high range at code 1). 90.2 uA of supply at typ code 6, with no DC drawn from the load (F1).
    * - R3
      - M1's body effect and the sink's conductance were missing from the core equation and the model.
      - high
      - M1 has 12 fingers against 8 for M2 (gm1 of 336 uS against 289 uS), so gm1 = gm2 + gP. The model is not built yet and is listed.
-     - op (gmb1_ratio) at each corner, then the model bench
-     - gmb1/gm1 of 0.109 to 0.112 at typ and 0.104 to 0.118 over the corners. The model bench is pending.
+     - op (gmb1_ratio) at each corner on the schematic, then the model bench
+     - gmb1/gm1 of 0.109 to 0.112 at typ and 0.104 to 0.118 over the corners, measured on the schematic of the first circuit. The core is now simulated from its extraction, which renumbers its devices, so the op bench no longer reads gm of M1. The model bench, which will take gm1 and gmb1 from a block simulation, is pending.
    * - R4
      - The sink at P was in triode at the hot corners, and the low-range ripple reached 1.8 dB.
      - high
      - Four NMOS units of 12 um by 3 um (144 um2) in moderate inversion.
      - op (sink_headroom_mv) at fast and slow_hot, then trim at fast
-     - V(P) - Vdsat of 170 mV at typ, 80 mV at fast and 158 mV at slow_hot. Ripple at fast 0.16 and 0.46 dB.
+     - V(P) - Vdsat of 175 mV at typ, 86 mV at fast and 163 mV at slow_hot. Ripple at fast 0.15 and 0.44 dB.
    * - R5
      - A lone PMOS range switch has no overdrive at the fast corners.
      - high
      - The range switch moved to the level of IIN as one NMOS, which is the change reviewed below.
      - switch at all five corners, then trim at fast and fast_cold
-     - On-resistance of 19 Ohm at typ and 80 Ohm worst at slow over V(IIN) of 0.20 to 0.45 V.
+     - On-resistance of 19 Ohm at typ and 79 Ohm worst at slow over V(IIN) of 0.20 to 0.45 V, with the switch drawn in the bank and the rows judged on its extraction.
    * - R6
      - The largest code step leaves little room in the 4-degree window.
      - medium
      - The trim takes the code nearest 90 degrees from the phase at f with the real source and load. The 3-degree step stays a stretch row.
      - steps at every corner, and trim's phase_lag_deg
-     - Largest step 6.2 degrees at typ and 6.4 at fast, from code 0 to 1. The stretch row is unmet and printed.
+     - Largest step 6.1 degrees at typ and 6.3 at fast, from code 0 to 1. The stretch row is unmet and printed.
    * - R7
      - The controller's neighbour comparison could wrap from code 15 to code 0.
      - medium
@@ -63,7 +63,7 @@ Plan review
      - medium
      - C'/Cp of at least 6.5 and a budget of 0.9 dB for the peak.
      - trim at every corner, high range
-     - High-range ripple of 0.46 dB at typ and 0.62 dB worst, at fast_cold.
+     - High-range ripple of 0.43 dB at typ and 0.59 dB worst, at fast_cold.
 
 Second review of the plan
 -------------------------
@@ -89,7 +89,7 @@ Second review of the plan
      - high
      - MO is eleven times MR, and a PMOS standing source of 1.25 I feeds IOUT so the load carries only the rest. A project row holds the gain at f within 1.5 dB.
      - trim (gain_db) at every corner
-     - -0.22 dB in the low range and +0.01 dB in the high range at typ, -1.04 dB worst, at fast_cold in the low range.
+     - -0.47 dB in the low range and -0.25 dB in the high range at typ, -1.08 dB worst, at slow in the low range.
 
 Review of the range switch change
 ---------------------------------
@@ -111,7 +111,7 @@ The section's bottom plates moved to an internal node, and the range switch move
      - medium
      - An estimated 0.45 pF from the internal node to VSS stands in the bank's schematic until it is drawn. The layout keeps all metal out from under the section, and the model counts the plate in Cq (high range) and Cp (low range).
      - trim at every corner now, the extracted bank and the model bench later
-     - Included in every run above. Extraction and model are pending.
+     - The bank is drawn with no metal under the section, and its extraction puts 409 fF from S to VSS. Every run above uses it. The model is pending.
    * - C2
      - When RANGE goes from 1 to 0, Cu's charge spreads over 86 pF, M1 cuts off, and the bias recharges C' in about 5 us.
      - low
@@ -123,6 +123,100 @@ The section's bottom plates moved to an internal node, and the range switch move
      - low
      - The switch is now 100 um in ten fingers, and the switch bench sweeps V(IIN) up to 0.45 V.
      - switch at all five corners
-     - 80 Ohm worst at slow, 51 Ohm at slow_hot.
+     - 79 Ohm worst at slow, 51 Ohm at slow_hot.
 
 Checked and found sound in the change: the switch's series resistance is phase-neutral to first order (under 0.06 degree), the low-range flatness stays within 0.2 dB up to 155 Ohm, THD is unchanged, the idle section settles within 1 us after RANGE goes high, and the off devices leak under 0.4 nA at the fast corner.
+
+Review of the first circuit
+---------------------------
+
+The first circuit was read and simulated by a reviewer who had no part in it, with the specification, the plan and the project as input.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 25 17 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Run that covers it
+     - Result
+   * - F1
+     - The load supplied part of the macro's bias. At the trimmed code 11.5 to 40.9 uA of DC flowed from the 2 kOhm load into IOUT (24.4 uA at typ), because the standing source carried 1.25 I against MO's 2.2 to 2.5 I, so the supply row passed partly on current from the load.
+     - high
+     - The output was rebuilt so that its standing source carries MO's current from VDD. This changed the architecture and was reviewed first (D1 to D5 below). A split sink at R lets MR run at a low density, so MO needs far less DC for the same gain, a cascode holds MR's drain at the level of MO's, and the standing source is 17 IDAC. The DAC unit was cut to a third and the NREF line is decoupled. The trim bench prints load_dc_ua, held by the project row load_dc within -5 to +5 uA.
+     - trim (load_dc_ua, idd_ua) at every corner, mismatch (load_dc_ua at code 8, 40 samples at slow)
+     - Load DC of +0.68 uA at typ and -2.14 to +3.67 uA over the corners. Supply 90.2 uA at typ, code 6. Over 40 mismatch samples at slow and code 8 the load DC has a mean of 4.26 uA, a sigma of 0.78 uA and a largest value of 5.94 uA.
+   * - F2
+     - The second pole was never measured.
+     - medium
+     - A bench fits the chain's transfer i(vload)/i(vsrc) from f/20 to 200 f with partial fractions (vector fitting) and prints the next pole above the main one, with the source's 2 pF taken out (second_pole_ratio) and left in (source_pole_ratio). A pole within 10 % of a left-half-plane zero counts as a doublet. The method is checked on transfers with known poles in tests/test_poles.py. The project row second_pole holds the first at 10 or more.
+     - poles at every corner, both ranges
+     - Second pole at 17.8 f worst (fast, high range) and 69 f or more in the low range. It is the output mirror's pole at R, because the core's own lies higher. With the source's 2 pF in, the high range has a pole at 6.4 to 8.1 f.
+   * - F3
+     - One trim holds only near the temperature it was made at.
+     - high for the product, outside the rows
+     - A bench trims at typ and 27 C, keeps the code and prints the lag at -40 C and 85 C. The stretch rows one_trim and one_trim_hot hold it at 86 to 94 degrees and gate nothing. The controller must trim again on every start, which stands in its pending entry.
+     - drift at typ
+     - Code 6 lags 76.7 / 77.0 degrees at -40 C and 100.0 / 102.7 degrees at 85 C (low / high range). Both stretch rows miss and are printed.
+   * - F4
+     - Stale text: the finger-width note gave the range switch as 60 um in six fingers, and the switch row's description stopped at 0.40 V.
+     - low
+     - Both texts mended. The loop-gain bench now instantiates the same chain subcircuit as the top netlist, with the gate of M2 as a port, instead of a hand copy of the blocks and wire loads.
+     - reading, stability at every corner
+     - Phase margin 93.3 degrees at typ and 91.0 worst, at fast_cold.
+
+Review of the output change
+---------------------------
+
+The rebuilt output stage and bias of F1 were reviewed against the specification alone by a reviewer who had no part in them, with worked cases and short schematic simulations of the proposed netlists, before they were kept. The figures in the failing cases are the reviewer's. The DAC unit, the NREF decoupling and the cascode sizes were changed after the review to answer D1, D5 and a doublet found on the way, and the results are those of the landed circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 25 17 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Run that covers it
+     - Result
+   * - D1
+     - The supply margin was smaller than one trim step at typ. Code 6 drew 93.9 uA and code 7 drew 101.0 uA, and 0.87 degree more lag in the high range would have moved the trim to code 7.
+     - high
+     - The DAC unit is a third of the old one, so the PMOS reference diode and every bias leg carry I/12 instead of I/4.
+     - trim at typ (idd_ua), and the branch currents by code that it prints
+     - 90.2 uA at code 6. The branch current rises from 21.3 to 22.9 uA at code 7, so code 7 draws about 97 uA. The high range trims to code 6 at 90.81 degrees, 0.72 degree short of the point where code 7 would be taken.
+   * - D2
+     - THD at fast_cold had almost no margin: 0.956 % at the trimmed code 1 in the high range, and 1.141 % at code 0, which lies inside the phase window (93.6 degrees).
+     - medium
+     - Not fixed. The core itself distorts 1.10 % at V(Q) at that code, so no output stage that copies V(Q) brings code 0 under 1 %. Trials with less split current lowered the output's share only to 1.02 to 1.05 % at code 0. The trimmed codes meet the row.
+     - trim at fast_cold (thd_pct)
+     - 0.91 % (low range, code 0) and 0.94 % (high range, code 1) at the trimmed codes. In the high range code 0 lags 93.44 degrees against 87.66 at code 1, so the trim keeps code 1 unless the lag at both codes falls by more than 0.55 degree.
+   * - D3
+     - The gain spread under mismatch doubled, because MR's current is M3's less the split sink's. Sigma 0.141 dB at slow and code 8, worst sample -1.27 dB at the trimmed code.
+     - low
+     - Accepted. The gain row is the project's own and is met at every corner on the nominal circuit, with -1.08 dB worst at slow.
+     - trim (gain_db) at every corner
+     - -0.47 / -0.25 dB at typ, -1.08 dB worst.
+   * - D4
+     - The 5 uA load goal held at the trimmed codes but not over codes with mismatch: at slow and code 15, 13 of 40 samples exceeded 5 uA.
+     - low
+     - The row holds the trimmed code, as the goal is stated. The standing source is 17 fingers, which leaves -2.1 uA at fast and +3.7 uA at slow; a half finger would centre it but breaks the finger width of the mirror.
+     - trim (load_dc_ua) at every corner, mismatch (load_dc_ua at code 8)
+     - -2.14 to +3.67 uA at the trimmed codes. At slow and code 8 over 40 samples: mean 4.26 uA, sigma 0.78 uA, largest 5.94 uA.
+   * - D5
+     - Both output cascodes ran out of headroom at high codes (MC in triode at slow_hot code 14 and fast code 15), because the VCAS diode sat in strong inversion and VCAS rose to 0.64 V at code 15.
+     - low
+     - The output cascode is twice as wide (120 um) for a lower Vdsat, MR's cascode follows it (two fingers), and the VCAS diode is 0.5 um wide, which balances MO's headroom at code 0 against the cascode's at code 15. The op bench prints both, held by the project rows mo_headroom and cascode_headroom at 0 mV or more.
+     - op at every corner, codes 0 and 15
+     - MO at least 12.9 mV above Vdsat (fast_cold, code 0) and the cascode at least 4.6 mV (fast, code 15). MR's own cascode runs in triode at the fast corners, where R and X lie within 40 mV of each other, which still holds MR's drain at the level of X.
+   * - D6
+     - Found after the review: the one-finger NREF diode left NREF at about 25 kOhm, and the P sink and split sink coupled the signal at P and R into it. This made a pole-zero pair near 1.5 f in the high range, moved the lag at slow_hot by 0.5 degree, and the second-pole fit read it as a pole at 1.67 f.
+     - medium
+     - Eight NMOS gates of 10 um by 10 um decouple NREF to VSS.
+     - poles at every corner
+     - The lag at f lies within 0.15 degree of a run with NREF held by an ideal 1 uF capacitor, and the second pole is 17.8 f or more.
+
+Checked and found sound in the change: the trimmed codes and the phase at every code within 0.2 degree of the old output, flatness at the trimmed codes at most 0.63 dB, the phase of V(R)/V(Q) at 2 MHz (-2.6 degrees at typ), the local loop that MR's cascode adds (at most -10 dB of loop gain from 1 kHz to 10 GHz), start-up after a 2 us and a 100 us supply ramp, and the headroom of the P sinks, the split sink, the NREF diode, M3 and the standing source (at least 51 mV). The phase sigma rose to 0.53 / 0.57 degree at slow because the reference legs are smaller, within 1.5 and the 1-degree stretch. Not checked by the review: the extracted layout, mismatch at corners other than slow and typ, IREF arriving after VDD, settling at a code step, supply rejection and noise.

@@ -16,25 +16,37 @@ The core is a three-transistor NMOS current-mode MOS-C all-pass with the transfe
 
 ## Results
 
-All figures below are from the schematic with estimated wire loads, not from an extracted layout. Each comes from `signoff sim signoff/linquad.toml BENCH --corner CORNER` with the bench named in the first column. Phase is the lag of the load current behind the source current. Where two figures are given, they are the low range and the high range.
+The core and the capacitor bank are drawn (`layout/linquad_core.py`), and every row is judged with both simulated from their C-only extraction. The bias, DAC, output and drivers are still schematics, with estimated wire loads between the blocks. Each figure below comes from `signoff run signoff/linquad.toml`, from the bench named in the first column. Phase is the lag of the load current behind the source current. Where two figures are given, they are the low range and the high range.
 
 | Figure (bench) | Limit | typ | slow | fast | slow_hot | fast_cold |
 | --- | --- | --- | --- | --- | --- | --- |
-| Trimmed code (trim) | 0 to 15 | 6 / 6 | 4 / 4 | 7 / 7 | 14 / 14 | 0 / 1 |
-| Phase lag at f, trimmed code, deg (trim, AC) | 86 to 94 | 89.26 / 90.63 | 90.36 / 91.18 | 89.15 / 91.35 | 89.35 / 90.28 | 91.36 / 87.98 |
-| Phase lag at f, whole-chain transient, deg (trim) | 86 to 94 | 89.27 / 90.64 | 90.37 / 91.20 | 89.16 / 91.37 | 89.36 / 90.29 | 91.39 / 88.01 |
-| Ripple f/5 to 3f, dB (trim) | ≤ 1.5 | 0.21 / 0.46 | 0.27 / 0.57 | 0.16 / 0.46 | 0.17 / 0.44 | 0.41 / 0.62 |
-| THD at f, 1 µA peak, % (trim) | ≤ 1 | 0.46 / 0.54 | 0.56 / 0.67 | 0.41 / 0.49 | 0.28 / 0.32 | 0.88 / 0.88 |
-| Gain at f, dB (trim) | ±1.5 (project) | -0.22 / 0.01 | -0.69 / -0.44 | -0.05 / 0.20 | -0.27 / -0.04 | -1.04 / -0.67 |
-| Supply current, µA (trim) | ≤ 100 at typ | 88.7 / 88.7 | 72.6 / 72.6 | 97.8 / 97.8 | 139.1 / 139.1 | 49.5 / 56.5 |
-| Core branch current, µA (trim) | | 21.3 | 17.2 | 23.7 | 33.1 | 11.9 / 13.6 |
-| Phase margin of the core loop, deg (stability) | ≥ 45 | 93.3 | 94.0 | 92.9 | 95.7 | 91.1 |
-| Largest code step, deg (steps) | ≤ 3 (stretch) | 6.18 | 5.85 | 6.42 | 5.93 | 5.85 |
+| Trimmed code (trim) | 0 to 15 | 6 / 6 | 4 / 5 | 7 / 7 | 14 / 14 | 0 / 1 |
+| Phase lag at f, trimmed code, deg (trim, AC) | 86 to 94 | 89.43 / 90.81 | 90.98 / 88.42 | 88.94 / 91.02 | 89.74 / 90.65 | 91.17 / 87.66 |
+| Phase lag at f, whole-chain transient, deg (trim) | 86 to 94 | 89.44 / 90.82 | 90.99 / 88.44 | 88.95 / 91.03 | 89.75 / 90.66 | 91.19 / 87.69 |
+| Ripple f/5 to 3f, dB (trim) | ≤ 1.5 | 0.19 / 0.43 | 0.26 / 0.54 | 0.15 / 0.44 | 0.16 / 0.42 | 0.38 / 0.59 |
+| THD at f, 1 µA peak, % (trim) | ≤ 1 | 0.48 / 0.57 | 0.61 / 0.65 | 0.42 / 0.51 | 0.28 / 0.34 | 0.91 / 0.94 |
+| Gain at f, dB (trim) | ±1.5 (project) | -0.47 / -0.25 | -1.08 / -0.81 | -0.17 / 0.06 | -0.43 / -0.20 | -0.80 / -0.54 |
+| Supply current, µA (trim) | ≤ 100 at typ | 90.2 / 90.2 | 72.8 / 79.3 | 100.6 / 100.6 | 140.6 / 140.6 | 50.7 / 57.8 |
+| DC into the load, µA, + out of IOUT (trim) | ±5 (project) | 0.68 / 0.68 | 3.44 / 3.67 | -2.13 / -2.14 | -0.33 / -0.33 | 1.14 / 1.28 |
+| Core branch current, µA (trim) | | 21.3 | 17.0 / 18.5 | 23.8 | 32.9 | 12.0 / 13.7 |
+| Second pole over f, source's 2 pF out (poles) | ≥ 10 (project) | 75.9 / 19.1 | 78.3 / 20.1 | 70.2 / 17.8 | 76.8 / 19.3 | 68.8 / 18.8 |
+| Pole over f with the source's 2 pF in (poles) | | 31.1 / 7.3 | 33.2 / 8.1 | 29.1 / 6.4 | 35.1 / 8.1 | 26.8 / 6.6 |
+| Phase margin of the core loop, deg (stability) | ≥ 45 | 93.3 | 94.0 | 92.9 | 96.0 | 91.0 |
+| Largest code step, deg (steps) | ≤ 3 (stretch) | 6.13 | 5.85 | 6.29 | 5.87 | 5.78 |
 | Range switch on-resistance, Ω (switch) | ≤ 100 (project) | 19.4 | 79.5 | 11.6 | 51.3 | 10.6 |
-| V(IIN) - Vdsat of the sink, mV (op) | ≥ 50 (project) | 170 | 267 | 80 | 158 | 188 |
-| IOUT, lower of codes 0 and 15, V (op) | ≥ 0.3 (project) | 0.314 | 0.330 | 0.304 | 0.314 | 0.317 |
+| V(IIN) - Vdsat of the sink, mV (op) | ≥ 50 (project) | 175 | 271 | 86 | 163 | 193 |
+| MO and its cascode above Vdsat, codes 0 and 15, mV (op) | ≥ 0 (project) | 22 / 69 | 21 / 142 | 22 / 4.6 | 30 / 7.3 | 12.9 / 139 |
+| IOUT, lower of codes 0 and 15, V (op) | ≥ 0.3 (project) | 0.401 | 0.405 | 0.393 | 0.399 | 0.402 |
 
-The phase sigma before trim at mid code, from 40 fixed-seed mismatch samples at the slow corner (mismatch bench), is 0.28 degree in the low range and 0.29 degree in the high range, against the specification's 1.5 degrees and its 1-degree stretch. The supply limit applies at the typical corner only. The largest code step misses its stretch row at every corner, because near the trim point one code moves gm by about 7 %. The MIM area is about 56,700 µm² (44 units of 35.9 µm by 35.9 µm).
+The phase sigma before trim at mid code, from 40 fixed-seed mismatch samples at the slow corner (mismatch bench), is 0.53 degree in the low range and 0.57 degree in the high range, against the specification's 1.5 degrees and its 1-degree stretch. Over the same samples the DC into the load at code 8 has a mean of 4.26 µA, a sigma of 0.78 µA and a largest value of 5.94 µA; the load row holds the nominal circuit at the trimmed code. The supply limit applies at the typical corner only, where code 7 (one step above the trim) would draw about 97 µA. The largest code step misses its stretch row at every corner, because near the trim point one code moves gm by about 7 %.
+
+A code trimmed at typ and 27 °C holds only near that temperature (drift bench): code 6 lags 76.7 / 77.0 degrees at -40 °C and 100.0 / 102.7 degrees at 85 °C. The stretch rows one_trim and one_trim_hot print this and gate nothing, and the controller must trim again at every start.
+
+The drawn cells pass the kit's DRC deck with no error and match their schematics in LVS (`signoff run signoff/linquad_core.toml`, SIGNOFF PASS). Their areas are 1,036.8 µm² for `linquad_core` (83.4 µm by 12.4 µm) and 91,012 µm² for `linquad_capbank` (455.7 µm by 199.7 µm), of which 44 MIM units of 35.9 µm by 35.9 µm make 56,700 µm². The project's own script measures two of the kit's rules on them: every N+ area outside a well lies within 15.1 µm of a substrate tie (LU.b, limit 20 µm), and the worst wide-metal spacing is 0.20 µm above its limit, with no violation of either. The core and bank alone, biased from the bench at the step nearest 90 degrees, lag 89.09 to 91.21 degrees at typ, slow and fast (core bench). The runs at the crossings of the specification's ranges are in `doc/crossings.rst`.
+
+![linquad_core](doc/linquad_core.png)
+
+![linquad_capbank](doc/linquad_capbank.png)
 
 ## Signal interface
 
@@ -46,46 +58,51 @@ The phase sigma before trim at mid code, from 40 fixed-seed mismatch samples at 
 | IOUT | analog out | held near 0.4 V by the load | quadrature current into 2 kΩ and 1 pF at 0.4 V |
 | IREF | analog in | one NMOS VGS | 10 µA reference, sunk into the pin |
 | RANGE | digital in | CMOS | 0 selects 500 kHz, 1 selects 2 MHz |
-| CODE0 to CODE3 | digital in | CMOS | gm trim, I = 1.6 µA × (7 + CODE) per branch |
+| CODE0 to CODE3 | digital in | CMOS | gm trim, I = 12 IDAC = about 1.64 µA × (7 + CODE) per branch at typ |
 
 ## Key parameters
 
 | Parameter | Value |
 | --- | --- |
-| Branch current | 1.6 µA × (7 + CODE), 11.2 to 35.2 µA nominal |
+| Branch current | I = 12 IDAC, IDAC = 10 µA / 78 × (7 + CODE), about 1.64 µA × (7 + CODE) at typ |
 | M1, M2, M3 | 24/2 µm (12 fingers), 16/2 µm (8 fingers), 6/2 µm (3 fingers) |
 | C' | 19.3 pF in the high range, 84.9 pF in the low range |
-| Output gain | MO = 11 × MR, standing PMOS source of 1.25 I at IOUT |
-| Range switch | NMOS 100/0.13 µm between the section's bottom plates and IIN |
+| Output | split sink of 4 IDAC at R, MR with its own cascode, MO = 12 × MR, standing PMOS source of 17 IDAC at IOUT |
+| Range switch | NMOS 100/0.13 µm in ten fingers between the section's bottom plates and IIN |
 
 ## Getting started
 
-You need ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with pip, and the `signoff` command, which is the project's sign-off tool. From a clone, the first command runs the main job (the trim bench at the typical corner, printing code, phase, ripple, THD, gain and supply current for both ranges), and the second runs the tests: the unit tests of the measurement code, then `signoff run signoff/linquad.toml` over every bench and corner.
+You need ngspice 45, Magic, Netgen and KLayout with its Python module, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with pip, and the `signoff` command, which is the project's sign-off tool. From a clone, the first command draws the core and the bank into `build/gds/`, the second runs the main job (the trim bench at the typical corner, printing code, phase, ripple, THD, gain, supply current and load DC for both ranges), and the third runs the tests: the unit tests of the measurement, pole-fit and kit-rule code, then `signoff run` on both configurations.
 
 ```
+make layout
 make trim
 make test
 ```
 
-Both install the Python packages they import (numpy and pytest) first. CI runs `.ci/run`, which calls `make test`.
+`make trim` and `make test` install the Python packages they import (numpy, pytest and klayout) first. CI runs `.ci/run`, which calls `make test`. `make layout-png` redraws the two pictures above, `make kit-rules` runs the kit-rule script alone, and `make crossings` runs the crossing table, which stays outside CI.
 
 ## Sign-off
 
-`signoff` judges every row of the specification, which is kept in the locked `signoff/linquad.limits.toml` and included by `signoff/linquad.toml`. Only a run whose last line reads SIGNOFF PASS is signed off. While parts are still missing, the run ends with SIGNOFF OPEN, and everything not met or not built stands in `signoff/pending`, which CI prints.
+`signoff` judges every row of the specification, which is kept in the locked `signoff/linquad.limits.toml` and included by `signoff/linquad.toml`. Only a run whose last line reads SIGNOFF PASS is signed off. While parts are still missing, the run ends with SIGNOFF OPEN, and everything not met or not built stands in `signoff/pending`, which CI prints. `signoff/linquad_core.toml` holds the two drawn cells, with DRC, LVS, extraction, the kit-rule rows and one row on the core and bank alone.
 
 The benches are:
 
 | Bench | File | Prints |
 | --- | --- | --- |
-| trim | `linquad/trim.py` | per range: code, phase_lag_deg (AC and transient), ripple_db, gain_db, thd_pct, idd_ua, ibranch_ua |
-| mismatch | `benches/mismatch.spice` | phase_low_deg, phase_high_deg at code 8 |
+| trim | `linquad/trim.py` | per range: code, phase_lag_deg (AC and transient), ripple_db, gain_db, thd_pct, idd_ua, load_dc_ua, ibranch_ua |
+| mismatch | `benches/mismatch.spice` | phase_low_deg, phase_high_deg at code 8, load_dc_ua |
 | stability | `benches/stability.spice` | phase_margin_deg by Tian's method, codes 0, 8 and 15, both ranges |
 | steps | `benches/steps.spice` | max_step_deg per range |
-| op | `benches/op.spice` | gmb1_ratio, sink_headroom_mv, iout_v at codes 0 and 15 |
+| op | `benches/op.spice` | sink_headroom_mv, iout_v, mo_headroom_mv, cascode_headroom_mv at codes 0 and 15 |
 | switch | `benches/switch.spice` | ron_ohm, tie_ohm |
+| poles | `linquad/poles.py` | second_pole_ratio, source_pole_ratio per range |
+| drift | `linquad/drift.py` | lag_cold_deg, lag_hot_deg per range, code trimmed at typ and 27 °C |
+| core | `benches/core_trim.spice` | phase_lag_deg of the drawn core and bank alone (analog configuration) |
+| kit_rules | `layout/kit_rules.py` | lu_b_worst_um, lu_b_violations, wide_space_worst_margin_um, wide_space_violations |
 
-The trim bench runs the trim procedure of the chip's power-up calibration: it simulates the AC phase at f for every code with the real source and load, takes the code nearest 90 degrees (never past 0 or 15), sweeps the magnitude from f/5 to 3f at that code, and runs a whole-chain transient with a supply ramp and a 1 µA peak input. The phase and THD of the transient are measured by `linquad/measure.py` over ten whole cycles.
+The trim bench runs the trim procedure of the chip's power-up calibration: it simulates the AC phase at f for every code with the real source and load, takes the code nearest 90 degrees (never past 0 or 15), sweeps the magnitude from f/5 to 3f at that code, and runs a whole-chain transient with a supply ramp and a 1 µA peak input. The phase, THD and mean load current of the transient are measured by `linquad/measure.py` over ten whole cycles. The poles bench fits the chain's transfer from f/20 to 200 f with partial fractions and reports the next pole above the main one; a pole within 10 % of a left-half-plane zero counts as a doublet.
 
 ## Not built yet
 
-The drawn and extracted core, the Verilog-A model and its bench, the trim controller with its bench and flow, the planted faults, the two kit rules measured by the project's own script, and the datasheet are not built yet. Each is listed in `signoff/pending`, together with the rows that have no bench yet. The design review and its results are in `doc/design_review.rst`, and each design failure met on the way is a short note in `doc/notes/`.
+The Verilog-A model and its bench, the Python trim procedure, the trim controller with its bench and flow, the planted circuit fault that moves a figure of the model, the planted logic fault and the datasheet are not built yet. Each is listed in `signoff/pending`, together with the rows that have no bench yet. The design review and its results are in `doc/design_review.rst`, and each design failure met on the way is a short note in `doc/notes/`.
