@@ -7,7 +7,6 @@ import sys
 from . import measure, ngspice, trim
 from .measure import MeasurementError
 from .ngspice import SimulationError
-from .poles import trimmed_code
 from .trim import TrimError
 
 COLD = -40
@@ -71,10 +70,10 @@ def main():
             # trim at the corner's own temperature
             progress(f"corner {corner.name}, range {range_}, code search at {frequency / 1e3:g} kHz "
                      f"and {trim_temperature:g} C")
-            code, lag = trimmed_code(corner, range_)
+            code, lags, *_ = trim.trimmed_code(corner, range_)
             figure("range", range_)
             figure("code", code)
-            progress(f"range {range_} trims to code {code}, {lag:.2f} deg at {trim_temperature:g} C")
+            progress(f"range {range_} trims to code {code}, {lags[code]:.2f} deg at {trim_temperature:g} C")
 
             # hold the code at both ends of the temperature range
             progress(f"range {range_}, AC at {frequency / 1e3:g} kHz, code {code}, at {COLD} C and {HOT} C")

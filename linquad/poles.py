@@ -212,33 +212,15 @@ def describe(poles, f):
     return " ".join(f"{abs(p) / f:.3g}" + ("c" if p.imag else "") for p in upper) or "none"
 
 
-def trimmed_code(corner, range_):
-    """Search the codes as the trim bench does, and return the code nearest 90 degrees with its lag."""
-    frequency = trim.FREQUENCIES[range_]
-    _, transfers = trim.search_codes(corner, range_, frequency)
-    lags = measure.ac_lag_deg(transfers)
-    code = int(np.argmin(np.abs(lags - trim.TARGET_DEG)))
-    return code, lags[code]
-
-
 def sweep(corner, range_, code, source_capacitance):
     """Return frequencies and i(vload)/i(vsrc) over the fitting band, with the CODE pins checked."""
     frequency = trim.FREQUENCIES[range_]
-    control = [
-        *trim.OPERATING_POINT,
-        f"ac dec {SWEEP_POINTS_PER_DECADE} {frequency / SWEEP_BELOW:g} {SWEEP_ABOVE * frequency:g}",
-        f"let hr = real({trim.TRANSFER})",
-        f"let hi = imag({trim.TRANSFER})",
-        "wrdata {ac} hr hi",
-    ]
-    params = {"range": range_, "f_sig": f"{frequency:g}", "code": code}
-    name, title = f"poles{range_}", f"pole sweep, range {range_}, code {code}, source capacitance in"
+    params, name = {}, f"poles{range_}"
     if source_capacitance is not None:
-        params["c_src"] = source_capacitance
-        name, title = f"poles{range_}_bare", f"pole sweep, range {range_}, code {code}, source capacitance out"
-    paths = corner.simulate(name, title, params, control, ["op", "ac"])
-    corner.operating_point(paths["op"], code)
-    return read_sweep(paths["ac"])
+        params, name = {"c_src": source_capacitance}, f"poles{range_}_bare"
+    _, frequencies, transfer = trim.sweep(corner, range_, frequency, code, frequency / SWEEP_BELOW,
+                                          SWEEP_ABOVE * frequency, SWEEP_POINTS_PER_DECADE, params, name)
+    return check_sweep(frequencies, transfer)
 
 
 def poles_range(corner, range_):
@@ -246,8 +228,8 @@ def poles_range(corner, range_):
 
     # search the codes
     progress(f"corner {corner.name}, range {range_}, code search at {frequency / 1e3:g} kHz")
-    code, lag = trimmed_code(corner, range_)
-    progress(f"range {range_} trims to code {code}, {lag:.2f} deg")
+    code, lags, *_ = trim.trimmed_code(corner, range_)
+    progress(f"range {range_} trims to code {code}, {lags[code]:.2f} deg")
     print(f"range = {range_}", flush=True)
     print(f"code = {code}", flush=True)
 

@@ -126,21 +126,38 @@ def search_codes(corner, range_, frequency):
     return np.array(branches), np.array(transfers)
 
 
-def sweep(corner, range_, frequency, code):
-    """Return the branch current at the operating point and the transfer over f/5 to 3f."""
+def sweep(corner, range_, frequency, code, low=None, high=None, points=SWEEP_POINTS_PER_DECADE, params=None, name=None):
+    """Return the branch current, the frequencies and the transfer from low to high, f/5 to 3f unless given."""
+    low = frequency / 5 if low is None else low
+    high = 3 * frequency if high is None else high
     control = [
         *OPERATING_POINT,
-        f"ac dec {SWEEP_POINTS_PER_DECADE} {frequency / 5:g} {3 * frequency:g}",
+        f"ac dec {points} {low:g} {high:g}",
         f"let hr = real({TRANSFER})",
         f"let hi = imag({TRANSFER})",
         "wrdata {ac} hr hi",
     ]
-    params = {"range": range_, "f_sig": f"{frequency:g}", "code": code}
-    paths = corner.simulate(f"sweep{range_}", f"AC sweep, range {range_}, code {code}", params, control, ["op", "ac"])
+    params = {"range": range_, "f_sig": f"{frequency:g}", "code": code, **(params or {})}
+    name = name or f"sweep{range_}"
+    extra = "".join(f", {key} {value}" for key, value in params.items() if key not in ("range", "f_sig", "code"))
+    paths = corner.simulate(name, f"AC sweep, range {range_}, code {code}{extra}", params, control, ["op", "ac"])
 
     branch = corner.operating_point(paths["op"], code)
-    _, real, imaginary = measure.read_wrdata(paths["ac"], 2)
-    return branch, real + 1j * imaginary
+    frequencies, real, imaginary = measure.read_wrdata(paths["ac"], 2)
+    return branch, frequencies, real + 1j * imaginary
+
+
+def pick_code(lags):
+    """Return the code whose lag lies nearest 90 degrees, from codes 0 to 15 only."""
+    return int(np.argmin(np.abs(np.asarray(lags) - TARGET_DEG)))
+
+
+def trimmed_code(corner, range_):
+    """Search the codes and return the trimmed code with its lag, the lags and the branch currents."""
+    frequency = FREQUENCIES[range_]
+    branches, transfers = search_codes(corner, range_, frequency)
+    lags = measure.ac_lag_deg(transfers)
+    return pick_code(lags), lags, branches, transfers
 
 
 def transient(corner, range_, frequency, code):
@@ -164,18 +181,16 @@ def trim_range(corner, range_):
 
     # search the codes
     progress(f"corner {corner.name}, range {range_}, code search at {frequency / 1e3:g} kHz")
-    branches, transfers = search_codes(corner, range_, frequency)
-    lags = measure.ac_lag_deg(transfers)
+    code, lags, branches, transfers = trimmed_code(corner, range_)
     progress(f"range {range_} branch current in uA by code 0 to 15: " + " ".join(f"{1e6 * branch:.2f}" for branch in branches))
     progress(f"range {range_} lag in deg by code 0 to 15: " + " ".join(f"{lag:.2f}" for lag in lags))
-    code = int(np.argmin(np.abs(lags - TARGET_DEG)))
     figure("range", range_)
     figure("code", code)
     figure("phase_lag_deg", lags[code])
 
     # sweep the trimmed code
     progress(f"range {range_}, AC sweep {frequency / 5e3:g} kHz to {3 * frequency / 1e3:g} kHz at code {code}")
-    branch, sweep_transfer = sweep(corner, range_, frequency, code)
+    branch, _, sweep_transfer = sweep(corner, range_, frequency, code)
     figure("ripple_db", measure.ripple_db(sweep_transfer))
     figure("gain_db", 20 * np.log10(abs(transfers[code])))
 
