@@ -16,8 +16,8 @@ deps:
 trim: deps layout
 	signoff sim $(CONFIG) trim --corner typ
 
-# unit tests, the drawn cells, then the whole sign-off of both configurations
-test: unit signoff
+# unit tests, the model, the drawn cells, then the whole sign-off of both configurations
+test: unit model signoff
 
 unit: deps
 	$(PYTHON) -m pytest -v tests
@@ -27,6 +27,14 @@ signoff: layout
 	@cat signoff/pending
 	signoff run $(CORE_CONFIG)
 	signoff run $(CONFIG)
+
+# compile the Verilog-A model for ngspice
+.PHONY: model
+model: build/model/linquad.osdi
+
+build/model/linquad.osdi: model/linquad.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 # one bench at every corner, while designing
 corners: layout
@@ -57,3 +65,8 @@ crossings:
 .PHONY: kit-rules
 kit-rules:
 	$(PYTHON) layout/kit_rules.py --check build/gds/linquad_core.gds build/gds/linquad_capbank.gds
+
+# trim controller through the stock OpenROAD flow, on two cores
+.PHONY: flow
+flow:
+	$(PYTHON) flow/harden.py

@@ -19,8 +19,8 @@ class SimulationError(RuntimeError):
     pass
 
 
-def write_spiceinit(folder):
-    """Write the start-up file that every run in folder reads, with the kit's OSDI models."""
+def write_spiceinit(folder, extra=()):
+    """Write the start-up file that every run in folder reads, with the kit's OSDI models and any extra ones."""
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise SimulationError("PDK_ROOT is not set, so the kit's OSDI models can't be found")
@@ -31,6 +31,7 @@ def write_spiceinit(folder):
 
     lines = ["set num_threads=1", "set ng_nomodcheck", "option klu=0"]
     lines += [f"osdi '{models / name}'" for name in OSDI_MODELS]
+    lines += [f"osdi '{Path(path).resolve()}'" for path in extra]
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, ngspice
+from . import calibrate, measure, ngspice
 from .measure import MeasurementError
 from .ngspice import SimulationError
 
@@ -54,13 +54,15 @@ class Corner:
                 raise TrimError(f"{path} does not exist")
         self.folder.mkdir(parents=True, exist_ok=True)
 
-    def deck(self, title, params, control):
+    def deck(self, title, params, control, circuit=None):
+        """Return a deck of the macro in its fixture, or of the given circuit lines in place of the fixture."""
+        fixture = [f'.include "{ROOT / "benches/fixture.spice"}"'] if circuit is None else circuit
         lines = [
             f"* linquad trim {title}, corner {self.name}",
             f'.include "{self.header}"',
             f'.include "{self.netlist}"',
             f'.include "{ROOT / "spice/linquad.spice"}"',
-            f'.include "{ROOT / "benches/fixture.spice"}"',
+            *fixture,
             ".option method=gear reltol=1e-4",
             ".param " + " ".join(f"{name}={value}" for name, value in params.items()),
             ".control",
@@ -72,13 +74,13 @@ class Corner:
         ]
         return "\n".join(lines) + "\n"
 
-    def simulate(self, name, title, params, control, outputs):
+    def simulate(self, name, title, params, control, outputs, circuit=None):
         """Run one deck and return the wrdata files it must write, by name."""
         paths = {output: self.folder / f"{name}_{output}.txt" for output in outputs}
         for path in paths.values():
             path.unlink(missing_ok=True)
         control = [line.format(**{output: path.name for output, path in paths.items()}) for line in control]
-        ngspice.run(self.deck(title, params, control), self.folder, name)
+        ngspice.run(self.deck(title, params, control, circuit), self.folder, name)
         for path in paths.values():
             if not path.is_file():
                 raise TrimError(f"{name}: ngspice wrote no {path.name}, see {name}.log")
@@ -147,17 +149,17 @@ def sweep(corner, range_, frequency, code, low=None, high=None, points=SWEEP_POI
     return branch, frequencies, real + 1j * imaginary
 
 
-def pick_code(lags):
-    """Return the code whose lag lies nearest 90 degrees, from codes 0 to 15 only."""
-    return int(np.argmin(np.abs(np.asarray(lags) - TARGET_DEG)))
-
-
 def trimmed_code(corner, range_):
     """Search the codes and return the trimmed code with its lag, the lags and the branch currents."""
     frequency = FREQUENCIES[range_]
     branches, transfers = search_codes(corner, range_, frequency)
     lags = measure.ac_lag_deg(transfers)
-    return pick_code(lags), lags, branches, transfers
+    try:
+        code, measured = calibrate.calibrate(lambda code: lags[code], TARGET_DEG)
+    except calibrate.CalibrationError as error:
+        raise TrimError(f"calibration: {error}") from None
+    progress(f"range {range_} calibration measured codes " + " ".join(str(code) for code, _ in measured))
+    return code, lags, branches, transfers
 
 
 def transient(corner, range_, frequency, code):

@@ -1,0 +1,109 @@
+// linquad chain model
+
+`include "disciplines.vams"
+`include "constants.vams"
+
+module linquad(vdd, vss, iin, iout, iref, range, code0, code1, code2, code3);
+    inout vdd, vss, iin, iout, iref;
+    input range, code0, code1, code2, code3;
+    electrical vdd, vss, iin, iout, iref, range, code0, code1, code2, code3;
+    electrical q, r;
+
+    // operating point at mid code
+    parameter real vp0 = 0.3 from (0:inf);
+    parameter real vq0 = 0.65 from (0:inf);
+    parameter real vr0 = 0.3 from (0:inf);
+    parameter real vout0 = 0.4 from (0:inf);
+    parameter real vref0 = 0.4 from (0:inf);
+    parameter real iout_dc = 0;
+    parameter real iref0 = 10e-6;
+
+    // small-signal values at mid code
+    parameter real gm1 = 340e-6 from (0:inf);
+    parameter real gm2 = 290e-6 from (0:inf);
+    parameter real gm3 = 90e-6 from (0:inf);
+    parameter real gmb1 = 35e-6 from [0:inf);
+    parameter real gds1 = 1e-6 from [0:inf);
+    parameter real gds2 = 1e-6 from [0:inf);
+    parameter real gsink = 5e-6 from [0:inf);
+    parameter real gsource = 5e-6 from [0:inf);
+    parameter real gr = 100e-6 from (0:inf);
+    parameter real gmo = 1e-3 from (0:inf);
+    parameter real gout = 1e-7 from [0:inf);
+    parameter real gref = 100e-6 from (0:inf);
+
+    // capacitances, low range (RANGE = 0) and high range (RANGE = 1)
+    parameter real cpq_low = 86e-12 from (0:inf);
+    parameter real cpq_high = 20e-12 from (0:inf);
+    parameter real cp_low = 3e-12 from [0:inf);
+    parameter real cp_high = 3e-12 from [0:inf);
+    parameter real cq_low = 1e-12 from [0:inf);
+    parameter real cq_high = 1e-12 from [0:inf);
+    parameter real cqr = 0.1e-12 from [0:inf);
+    parameter real cr = 1e-12 from [0:inf);
+    parameter real cout = 0.1e-12 from [0:inf);
+
+    // code scaling, I = Iu (n0 + CODE)
+    parameter real n0 = 7 from (0:inf);
+    parameter real alpha_gm = 0.65 from [0:2];
+    parameter real alpha_g = 1.0 from [0:2];
+
+    // width of the logic threshold, smooth so the solver sees no step
+    parameter real vsmooth = 0.02 from (0:inf);
+
+    real threshold, code, high, scale_gm, scale_g;
+    real gp, gq, cpq, cp, cq;
+    real vp, vq, vr, vo;
+
+    analog begin
+        // read the pins
+        threshold = V(vdd, vss) / 2;
+        high = 0.5 * (1 + tanh((V(range, vss) - threshold) / vsmooth));
+        code = 0.5 * (1 + tanh((V(code0, vss) - threshold) / vsmooth))
+             + 1.0 * (1 + tanh((V(code1, vss) - threshold) / vsmooth))
+             + 2.0 * (1 + tanh((V(code2, vss) - threshold) / vsmooth))
+             + 4.0 * (1 + tanh((V(code3, vss) - threshold) / vsmooth));
+
+        // scale gm and conductances with the DAC current
+        scale_gm = pow((n0 + code) / (n0 + 8), alpha_gm);
+        scale_g = pow((n0 + code) / (n0 + 8), alpha_g);
+
+        // conductances at P and Q
+        gp = (gmb1 + gds1) * scale_gm + gsink * scale_g;
+        gq = gds2 * scale_g + gsource * scale_g;
+
+        // capacitor bank by range
+        cpq = cpq_low + high * (cpq_high - cpq_low);
+        cp = cp_low + high * (cp_high - cp_low);
+        cq = cq_low + high * (cq_high - cq_low);
+
+        // deviations from the operating point
+        vp = V(iin, vss) - vp0;
+        vq = V(q, vss) - vq0;
+        vr = V(r, vss) - vr0;
+        vo = V(iout, vss) - vout0;
+
+        // node P: M1 follower, body and sink, Cp
+        I(iin, vss) <+ gm1 * scale_gm * (vp - vq) + gp * vp;
+        I(iin, vss) <+ ddt(cp * V(iin, vss));
+
+        // node Q: M2, source at Q, Cq
+        I(q, vss) <+ gm2 * scale_gm * vp + gq * vq;
+        I(q, vss) <+ ddt(cq * V(q, vss));
+
+        // integrating capacitor C' between Q and P
+        I(q, iin) <+ ddt(cpq * V(q, iin));
+
+        // node R: M3 into the mirror diode, Cr
+        I(r, vss) <+ gm3 * scale_gm * (vr - vq) + gr * scale_gm * vr;
+        I(r, vss) <+ ddt(cr * V(r, vss));
+        I(q, r) <+ ddt(cqr * V(q, r));
+
+        // output: MO and its cascode against the standing source
+        I(iout, vss) <+ gmo * scale_gm * vr + gout * scale_g * vo - iout_dc;
+        I(iout, vss) <+ ddt(cout * V(iout, vss));
+
+        // reference pin, a diode-connected input
+        I(iref, vss) <+ iref0 + gref * (V(iref, vss) - vref0);
+    end
+endmodule
