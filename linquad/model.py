@@ -1,6 +1,5 @@
 # linquad model bench
 
-import argparse
 import json
 import re
 import shutil
@@ -316,18 +315,36 @@ def characterise(corner, code):
     return results
 
 
-def compare(corner, osdi):
-    """Compare the model with the macro at mid code in both ranges, and print the figures."""
-    results = characterise(corner, MID_CODE)
-    by_range = {range_: values for range_, (_, values, *_) in results.items()}
-    for range_, (levels, values, netlist_point, frequencies, netlist_transfer) in results.items():
-        frequency = trim.FREQUENCIES[range_]
-        card = model_params(by_range, range_)
-        progress(f"range {range_}, model in the macro's fixture at code {MID_CODE}")
-        model_point, model_frequencies, model_transfer = run_model(corner, card, range_, MID_CODE, osdi)
+def scaled_cards(by_code):
+    """Return the card of each range at mid code, with the code scaling fitted to codes 0, 8 and 15."""
+    current = np.log([(7 + code) / (7 + MID_CODE) for code in CARD_CODES])
+    cards = {}
+    for range_ in trim.FREQUENCIES:
+        card = model_params(by_code[MID_CODE], range_)
+        for exponent, names in (("alpha_gm", ("gm1", "gm2", "gm3")), ("alpha_g", ("gsink", "gsource"))):
+            slopes = [np.polyfit(current, np.log([by_code[code][range_][name] for code in CARD_CODES]), 1)[0]
+                      for name in names]
+            card[exponent] = float(np.mean(slopes))
+            progress(f"range {range_} {exponent} {card[exponent]:.3f} from "
+                     + ", ".join(f"{name} {slope:.3f}" for name, slope in zip(names, slopes)))
+        cards[range_] = card
+    return cards
 
-        netlist_lag = float(measure.ac_lag_deg(np.array([netlist_point]))[0])
-        model_lag = float(measure.ac_lag_deg(np.array([model_point]))[0])
+
+def compare(corner, osdi):
+    """Compare the model with the macro at mid code in both ranges and print the figures, then at the end codes."""
+    results = {code: characterise(corner, code) for code in CARD_CODES}
+    by_code = {code: {range_: values for range_, (_, values, *_) in found.items()} for code, found in results.items()}
+    cards = scaled_cards(by_code)
+
+    # the row: mid code with the card taken there
+    for range_, (levels, values, netlist_point, frequencies, netlist_transfer) in results[MID_CODE].items():
+        frequency = trim.FREQUENCIES[range_]
+        progress(f"range {range_}, model in the macro's fixture at code {MID_CODE}")
+        model_point, model_frequencies, model_transfer = run_model(corner, cards[range_], range_, MID_CODE, osdi)
+
+        netlist_lag = lag_deg(netlist_point)
+        model_lag = lag_deg(model_point)
         zero, pole = first_order(values, range_)
         progress(f"range {range_}: first-order zero {zero:.3f} f, pole {pole:.3f} f; "
                  f"model minus netlist {model_lag - netlist_lag:+.3f} deg")
@@ -340,40 +357,32 @@ def compare(corner, osdi):
         figure("netlist_pole_ratio", main_pole(frequencies, netlist_transfer, frequency))
         figure("model_pole_ratio", main_pole(model_frequencies, model_transfer, frequency))
 
+    # the end codes, through the code scaling, for the long runs that use the model
+    for code in CARD_CODES:
+        if code == MID_CODE:
+            continue
+        for range_, (_, _, netlist_point, *_) in results[code].items():
+            model_point, *_ = run_model(corner, cards[range_], range_, code, osdi)
+            progress(f"range {range_}, code {code} through the code scaling: model {lag_deg(model_point):.2f} deg, "
+                     f"netlist {lag_deg(netlist_point):.2f} deg")
+
+    path = corner.folder / "cards.json"
+    path.write_text(json.dumps({"corner": corner.name, "cards": cards}, indent=1) + "\n")
+    progress(f"cards for the long runs written to {path}")
+
+
+def lag_deg(point):
+    return float(measure.ac_lag_deg(np.array([point]))[0])
+
 
 def main():
-    parser = argparse.ArgumentParser(description="Model against the macro, or the model's parameters by code")
-    parser.add_argument("--card", type=Path, help="write the model's parameters at codes 0, 8 and 15 to this file")
-    arguments = parser.parse_args()
     try:
         corner = trim.Corner()
         osdi = compile_model(corner.folder)
         ngspice.write_spiceinit(corner.folder, [osdi])
-        if arguments.card:
-            write_card(corner, arguments.card)
-        else:
-            compare(corner, osdi)
+        compare(corner, osdi)
     except (ModelError, TrimError, SimulationError, MeasurementError) as error:
         sys.exit(f"model: failed: {error}")
-
-
-def write_card(corner, path):
-    """Fit the code scaling of gm and of the conductances from codes 0, 8 and 15, and write the card."""
-    by_code = {code: {range_: values for range_, (_, values, *_) in characterise(corner, code).items()}
-               for code in CARD_CODES}
-    current = np.log([(7 + code) / (7 + MID_CODE) for code in CARD_CODES])
-    cards = {}
-    for range_ in trim.FREQUENCIES:
-        card = model_params(by_code[MID_CODE], range_)
-        for exponent, names in (("alpha_gm", ("gm1", "gm2", "gm3")), ("alpha_g", ("gsink", "gsource"))):
-            slopes = [np.polyfit(current, np.log([by_code[code][range_][name] for code in CARD_CODES]), 1)[0]
-                      for name in names]
-            card[exponent] = float(np.mean(slopes))
-            progress(f"range {range_} {exponent} {card[exponent]:.3f} from "
-                     + ", ".join(f"{name} {slope:.3f}" for name, slope in zip(names, slopes)))
-        cards[range_] = card
-    path.write_text(json.dumps({"corner": corner.name, "cards": cards}, indent=1) + "\n")
-    progress(f"cards written to {path}")
 
 
 if __name__ == "__main__":
