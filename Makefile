@@ -53,6 +53,12 @@ layout:
 layout-png: layout
 	$(KLAYOUT_PYTHON) layout/linquad_core.py --png
 
+# datasheet plots from the last signoff run of signoff/linquad.toml
+.PHONY: plots
+plots:
+	$(PYTHON) -m pip install --no-cache-dir --quiet matplotlib
+	$(PYTHON) doc/plots.py
+
 clean:
 	rm -rf build
 

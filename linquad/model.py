@@ -181,7 +181,8 @@ def parameters(range_, levels, admittance, dc):
     gm2 = y("vkq", "p").real
     gds2 = y("vkq", "q").real
     gm3 = -y("vkr", "q").real
-    gr_core = y("vkr", "r").real - gm3
+    gds3 = -y("vkr", "vdd").real
+    gmb3 = y("vkr", "r").real - gm3 - gds3
     core_pq = -(y("vkp", "q") + y("vkq", "p")).imag / (2 * omega)
     core_qr = -(y("vkq", "r") + y("vkr", "q")).imag / (2 * omega)
     core_p = sum(y("vkp", node).imag for node in "pqr") / omega
@@ -197,8 +198,8 @@ def parameters(range_, levels, admittance, dc):
     rest = {hold: sum(y(f"vx{hold}", node) for node in HELD) for hold in HELD}
     gsink = y("vxp", "p").real
     gsource = y("vxq", "q").real
-    gr_out = y("vxr", "r").real
-    gmo = y("vxout", "r").real
+    gmirror = y("vxr", "r").real
+    mirror = y("vxout", "r").real / gmirror
     gout = y("vxout", "out").real
 
     # reference pin, its impedance seen through its own source's 10 MOhm
@@ -208,7 +209,8 @@ def parameters(range_, levels, admittance, dc):
         "vp0": levels["p"], "vq0": levels["q"], "vr0": levels["r"], "vout0": levels["out"],
         "vref0": dc["ref"], "iout_dc": dc["vxout"], "iref0": 10e-6,
         "gm1": gm1, "gm2": gm2, "gm3": gm3, "gmb1": gmb1, "gds1": gds1, "gds2": gds2,
-        "gsink": gsink, "gsource": gsource, "gr": gr_core + gr_out, "gmo": gmo, "gout": gout, "gref": gref,
+        "gsink": gsink, "gsource": gsource, "gmb3": gmb3, "gds3": gds3, "gmirror": gmirror, "mirror": mirror,
+        "gout": gout, "gref": gref,
         "cpq": core_pq + bank_pq,
         "cp": core_p + bank_p + rest["p"].imag / omega,
         "cq": core_q + bank_q + rest["q"].imag / omega,
@@ -220,7 +222,6 @@ def parameters(range_, levels, admittance, dc):
         "bank_loss_s": y("vbp", "p").real,
         "bank_cross_s": -y("vbp", "q").real,
         "rest_pq_s": abs(y("vxp", "q")),
-        "mirror_ratio": gmo / gr_out,
         "dc_p_a": dc["vkp"] + dc["vbp"] + dc["vxp"],
         "dc_q_a": dc["vkq"] + dc["vbq"] + dc["vxq"],
         "dc_r_a": dc["vkr"] + dc["vxr"],
@@ -305,8 +306,8 @@ def characterise(corner, code):
                  f"gds2 {1e6 * values['gds2']:.2f} uS, gsource {1e6 * values['gsource']:.2f} uS")
         progress(f"range {range_} C' {1e12 * values['cpq']:.3f} pF, Cp {1e12 * values['cp']:.3f} pF, "
                  f"Cq {1e12 * values['cq']:.3f} pF, Cqr {1e12 * values['cqr']:.3f} pF, Cr {1e12 * values['cr']:.3f} pF, "
-                 f"gR {1e6 * values['gr']:.1f} uS, gmo {1e6 * values['gmo']:.1f} uS, "
-                 f"mirror ratio {checks['mirror_ratio']:.2f}")
+                 f"gmb3 {1e6 * values['gmb3']:.1f} uS, gds3 {1e6 * values['gds3']:.2f} uS, "
+                 f"mirror input {1e6 * values['gmirror']:.1f} uS, mirror ratio {values['mirror']:.2f}")
         progress(f"range {range_} output DC {1e6 * values['iout_dc']:.3f} uA; checks: bank loss "
                  f"{1e6 * checks['bank_loss_s']:.3f} uS, rest P-Q coupling {1e6 * checks['rest_pq_s']:.3f} uS, "
                  f"DC sums at P {1e9 * checks['dc_p_a']:.2f} nA, Q {1e9 * checks['dc_q_a']:.2f} nA, "

@@ -27,12 +27,15 @@ module linquad(vdd, vss, iin, iout, iref, range, code0, code1, code2, code3);
     parameter real gds2 = 1e-6 from [0:inf);
     parameter real gsink = 5e-6 from [0:inf);
     parameter real gsource = 5e-6 from [0:inf);
-    parameter real gr = 100e-6 from (0:inf);
-    parameter real gmo = 1e-3 from (0:inf);
+    parameter real gmb3 = 10e-6 from [0:inf);
+    parameter real gds3 = 1e-6 from [0:inf);
+    parameter real gmirror = 50e-6 from (0:inf);
+    parameter real mirror = 11 from (0:inf);
     parameter real gout = 1e-7 from [0:inf);
     parameter real gref = 100e-6 from (0:inf);
 
     // capacitances, low range (RANGE = 0) and high range (RANGE = 1)
+    // The source's 1 MOhm and 2 pF belong to the testbench, so its input pole forms there with Cp and the input here.
     parameter real cpq_low = 86e-12 from (0:inf);
     parameter real cpq_high = 20e-12 from (0:inf);
     parameter real cp_low = 3e-12 from [0:inf);
@@ -94,13 +97,13 @@ module linquad(vdd, vss, iin, iout, iref, range, code0, code1, code2, code3);
         // integrating capacitor C' between Q and P
         I(q, iin) <+ ddt(cpq * V(q, iin));
 
-        // node R: M3 into the mirror diode, Cr
-        I(r, vss) <+ gm3 * scale_gm * (vr - vq) + gr * scale_gm * vr;
+        // node R: M3 into the mirror's input, Cr
+        I(r, vss) <+ gm3 * scale_gm * (vr - vq) + (gmb3 + gds3 + gmirror) * scale_gm * vr;
         I(r, vss) <+ ddt(cr * V(r, vss));
         I(q, r) <+ ddt(cqr * V(q, r));
 
-        // output: MO and its cascode against the standing source
-        I(iout, vss) <+ gmo * scale_gm * vr + gout * scale_g * vo - iout_dc;
+        // output: the mirror's copy of its input current, against the standing source
+        I(iout, vss) <+ mirror * gmirror * scale_gm * vr + gout * scale_g * vo - iout_dc;
         I(iout, vss) <+ ddt(cout * V(iout, vss));
 
         // reference pin, a diode-connected input
