@@ -1,0 +1,208 @@
+// linquad trim controller testbench
+
+`timescale 1ns / 1ps
+
+module linquad_trim_tb;
+
+    localparam int MAX_CYCLES = 2000000;
+
+    logic clk = 1'b0;
+    logic rst_n = 1'b1;
+    int failures = 0;
+    int stray_index = 0;
+
+    always #50 clk = !clk;
+
+    // Production timing, and a short settling time that leaves the RANGE window
+    // as the only wait before a request
+    linquad_trim_harness #(.SETTLE_CYCLES(200), .SEED(16'hACE1)) standard (.clk(clk), .rst_n(rst_n));
+    linquad_trim_harness #(.SETTLE_CYCLES(16), .SEED(16'h5A17), .LABEL("short settle")) short_settle (.clk(clk), .rst_n(rst_n));
+
+    // Lag curves from the file, err in quarter degrees
+    string corners [0:7];
+    real lag [0:7][0:1][0:15];
+    int corner_count = 0;
+    int entries = 0;
+
+    function automatic int stray_period(input int index);
+        case (index % 3)
+            0: return 8;
+            1: return 1;
+            default: return 3;
+        endcase
+    endfunction
+
+    function automatic int corner_index(input string corner);
+        for (int index = 0; index < corner_count; index++)
+            if (corners[index] == corner)
+                return index;
+        return -1;
+    endfunction
+
+    function automatic int lag_to_err(input real lag_deg);
+        real steps = (lag_deg - 90.0) / 0.25;
+        int value = steps >= 0.0 ? $rtoi(steps + 0.5) : -$rtoi(-steps + 0.5);
+        return value > 127 ? 127 : value < -128 ? -128 : value;
+    endfunction
+
+    task automatic read_curves(input string path);
+        int file, fields, range_index, code, index;
+        string line, corner;
+        real value;
+        file = $fopen(path, "r");
+        if (file == 0) begin
+            $display("error: cannot open %s", path);
+            failures++;
+            return;
+        end
+        while ($fgets(line, file)) begin
+            if (line.len() == 0 || line[0] == "#" || line == "\n")
+                continue;
+            fields = $sscanf(line, "%s %d %d %f", corner, range_index, code, value);
+            if (fields != 4 || range_index < 0 || range_index > 1 || code < 0 || code > 15) begin
+                $display("error: unparsed line in %s: %s", path, line);
+                failures++;
+                continue;
+            end
+            index = corner_index(corner);
+            if (index < 0 && corner_count < 8) begin
+                index = corner_count++;
+                corners[index] = corner;
+            end
+            if (index < 0) begin
+                $display("error: too many corners in %s", path);
+                failures++;
+                continue;
+            end
+            lag[index][range_index][code] = value;
+            entries++;
+        end
+        $fclose(file);
+        if (corner_count != 5 || entries != 160) begin
+            $display("error: %s holds %0d corners and %0d points, not 5 and 160", path, corner_count, entries);
+            failures++;
+        end
+    endtask
+
+    task automatic next_strays();
+        standard.chain.stray_period = stray_period(stray_index);
+        short_settle.chain.stray_period = stray_period(stray_index);
+        stray_index++;
+    endtask
+
+    // Stop a bench that hangs
+    initial begin
+        repeat (MAX_CYCLES) @(posedge clk);
+        $display("error: bench still running after %0d cycles", MAX_CYCLES);
+        $display("failures = %0d", failures + standard.failures + short_settle.failures + 1);
+        $finish;
+    end
+
+    initial begin
+        string path, name;
+        int result;
+
+        if (!$value$plusargs("curves=%s", path))
+            path = "tests/cases/lag_curves.txt";
+
+        // Reset both controllers
+        rst_n = 1'b0;
+        repeat (4) @(posedge clk);
+        @(negedge clk) rst_n = 1'b1;
+        repeat (4) @(posedge clk);
+
+        // Run every corner's curve in both ranges
+        $display("logic: lag curves from %s", path);
+        read_curves(path);
+        for (int index = 0; index < corner_count; index++) begin
+            for (int range_index = 0; range_index < 2; range_index++) begin
+                for (int code = 0; code < 16; code++) begin
+                    standard.chain.err_table[0][code] = 8'(lag_to_err(lag[index][0][code]));
+                    standard.chain.err_table[1][code] = 8'(lag_to_err(lag[index][1][code]));
+                end
+                next_strays();
+                standard.run_case($sformatf("%s range %0d", corners[index], range_index), range_index, result);
+                $display("curve %s %0d code %0d", corners[index], range_index, result);
+            end
+        end
+
+        // Check the ends without a wrap
+        $display("logic: ends");
+        next_strays();
+        standard.load_both(5, 20, 3);
+        standard.run_case("all positive", 1'b0, result);
+        next_strays();
+        standard.load_both(5, -2, -3);
+        standard.run_case("all negative", 1'b0, result);
+        next_strays();
+        standard.load_both(127, 15, 100);
+        standard.run_case("all saturated positive", 1'b0, result);
+        next_strays();
+        standard.load_both(127, 0, -100);
+        standard.run_case("all saturated negative", 1'b0, result);
+
+        // Cross between every pair of neighbouring codes
+        $display("logic: crossings");
+        for (int crossing = 0; crossing < 15; crossing++) begin
+            next_strays();
+            standard.load_both(8, crossing, 3);
+            standard.run_case($sformatf("crossing %0d-%0d nearer %0d", crossing, crossing + 1, crossing), 1'b0, result);
+            next_strays();
+            standard.load_both(8, crossing, 5);
+            standard.run_case($sformatf("crossing %0d-%0d nearer %0d", crossing, crossing + 1, crossing + 1), 1'b0, result);
+            next_strays();
+            standard.load_both(8, crossing, 4);
+            standard.run_case($sformatf("crossing %0d-%0d tie", crossing, crossing + 1), 1'b0, result);
+        end
+        for (int crossing = 0; crossing < 16; crossing++) begin
+            next_strays();
+            standard.load_both(8, crossing, 0);
+            standard.run_case($sformatf("zero at %0d", crossing), 1'b0, result);
+        end
+
+        // Take -128 as the larger magnitude
+        next_strays();
+        standard.load_both(255, 0, 127);
+        standard.run_case("saturated crossing 0-1", 1'b0, result);
+
+        // Trim again on a second start, after the end and while busy
+        $display("logic: restarts");
+        next_strays();
+        standard.load_both(8, 3, 3);
+        standard.run_case("first start", 1'b0, result);
+        standard.load_both(8, 12, 3);
+        standard.run_case("second start", 1'b0, result);
+        next_strays();
+        standard.restart_case("start while busy", 3, 12);
+
+        // Discard err inside the window after a RANGE edge
+        $display("logic: RANGE edges");
+        for (int index = 0; index < 3; index++) begin
+            standard.chain.stray_period = stray_period(index);
+            short_settle.chain.stray_period = stray_period(index);
+            standard.range_edge_case($sformatf("RANGE edge during request 2, strays every %0d", stray_period(index)), 2, 0, 1);
+            standard.range_edge_case($sformatf("RANGE edge while settling, strays every %0d", stray_period(index)), 4, 0, 30);
+            short_settle.range_edge_case($sformatf("short settle, RANGE edge during request 2, strays every %0d", stray_period(index)), 2, 0, 1);
+            short_settle.range_edge_case($sformatf("short settle, RANGE edge while settling, strays every %0d", stray_period(index)), 3, 0, 25);
+            short_settle.range_then_start_case($sformatf("short settle, start 5 cycles after RANGE edge, strays every %0d", stray_period(index)), 5);
+        end
+
+        // Land the RANGE edge just before, on and just after the next request
+        standard.chain.stray_period = 8;
+        short_settle.chain.stray_period = 8;
+        for (int offset = -3; offset <= 3; offset++) begin
+            standard.range_edge_case($sformatf("RANGE edge %0d cycles after answer 2", 200 + offset), 0, 2, 200 + offset);
+            short_settle.range_edge_case($sformatf("short settle, RANGE edge %0d cycles after answer 2", 16 + offset), 0, 2, 16 + offset);
+        end
+
+        next_strays();
+        short_settle.load_both(8, 9, 3);
+        short_settle.run_case("short settle crossing 9-10", 1'b0, result);
+
+        failures += standard.failures + short_settle.failures;
+        $display("logic: %0d cases", standard.cases + short_settle.cases);
+        $display("failures = %0d", failures);
+        $finish;
+    end
+
+endmodule
