@@ -51,3 +51,26 @@ def calibrate(lag_at, target=TARGET_DEG):
         if here > 0 and abs(error(code + 1)) < abs(here):
             code += 1
     return code, measured
+
+
+def read_lag_curves(path):
+    """Return the lag at every code by (corner, range) from a file of 'corner range code lag_deg' lines."""
+    curves = {}
+    for number, line in enumerate(open(path).read().splitlines(), 1):
+        if line.startswith("#") or not line.strip():
+            continue
+        fields = line.split()
+        try:
+            corner, range_, code, lag = fields[0], int(fields[1]), int(fields[2]), float(fields[3])
+        except (IndexError, ValueError):
+            raise CalibrationError(f"{path}:{number}: unparsed line {line!r}") from None
+        if len(fields) != 4 or not 0 <= code <= TOP_CODE:
+            raise CalibrationError(f"{path}:{number}: unparsed line {line!r}")
+        lags = curves.setdefault((corner, range_), [None] * (TOP_CODE + 1))
+        if lags[code] is not None:
+            raise CalibrationError(f"{path}:{number}: code {code} given twice")
+        lags[code] = checked(code, lag)
+    for (corner, range_), lags in curves.items():
+        if None in lags:
+            raise CalibrationError(f"{path}: {corner} range {range_} lacks code {lags.index(None)}")
+    return curves

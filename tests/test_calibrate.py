@@ -5,19 +5,9 @@ from pathlib import Path
 
 import pytest
 
-from linquad.calibrate import CalibrationError, calibrate
+from linquad.calibrate import CalibrationError, calibrate, read_lag_curves
 
 CURVES = Path(__file__).parent / "cases/lag_curves.txt"
-
-
-def read_curves():
-    curves = {}
-    for line in CURVES.read_text().splitlines():
-        if line.startswith("#") or not line.strip():
-            continue
-        corner, range_, code, lag = line.split()
-        curves.setdefault((corner, int(range_)), [None] * 16)[int(code)] = float(lag)
-    return curves
 
 
 def line(start, slope):
@@ -35,7 +25,7 @@ def strict(lags):
 
 
 def test_curves_reach_the_nearest_code():
-    curves = read_curves()
+    curves = read_lag_curves(CURVES)
     assert len(curves) == 10
     for (corner, range_), lags in curves.items():
         nearest = min(range(16), key=lambda code: (abs(lags[code] - 90), code))
@@ -100,6 +90,16 @@ def test_missing_or_garbled_phase_fails(bad):
     print(f"phase {bad!r} at code 6")
     with pytest.raises(CalibrationError):
         calibrate(lambda code: lags[code])
+
+
+@pytest.mark.parametrize("text", ["typ 0 3 90.1\n", "typ 0 x 90.1\n", "typ 0 3\n", "typ 0 3 ninety\n",
+                                  "typ 0 3 90.1\ntyp 0 3 90.2\n"])
+def test_garbled_curve_file_fails(tmp_path, text):
+    path = tmp_path / "curves.txt"
+    path.write_text("# corner range code lag_deg\n" + text)
+    print(f"curve file {text!r}")
+    with pytest.raises(CalibrationError):
+        read_lag_curves(path)
 
 
 def test_numeric_text_is_read():

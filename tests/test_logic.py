@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from linquad import logic  # noqa: E402
+from linquad.calibrate import calibrate, read_lag_curves  # noqa: E402
 from linquad.logic import LogicError  # noqa: E402
 
 FINISH = "linquad_trim_tb.sv:196: $finish called at 14836750000 (1ps)"
@@ -88,13 +89,25 @@ def test_bench_that_stops_with_an_error_fails(tmp_path):
         logic.run_bench("fatal", executable, tmp_path)
 
 
-def test_real_bench(tmp_path):
+def test_real_bench_agrees_with_the_python_trim(tmp_path):
+    # The failure count itself is the logic_bench row's to judge, so only its form is checked here
     require_icarus()
     environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
     result = subprocess.run([sys.executable, "-m", "linquad.logic"], cwd=ROOT, env=environment,
                             capture_output=True, text=True)
     lines = result.stdout.splitlines()
     assert result.returncode == 0, result.stderr
-    assert lines[-1] == "failures = 0"
-    assert sum(line.startswith("curve ") for line in lines) == 10
-    assert not any(line.startswith("case ") and not line.endswith(" ok") for line in lines)
+    assert logic.TOTAL.fullmatch(lines[-1])
+
+    # compare every corner curve with the Python procedure on the same lags
+    reached = {}
+    for line in lines:
+        if line.startswith("curve "):
+            _, corner, range_, _, code = line.split()
+            reached[corner, int(range_)] = int(code)
+    curves = read_lag_curves(logic.CURVES)
+    assert reached.keys() == curves.keys()
+    for key, lags in curves.items():
+        code, _ = calibrate(lambda code: lags[code])
+        print(f"{key[0]} range {key[1]}: controller {reached[key]}, Python {code}")
+        assert reached[key] == code
