@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, ngspice, poles, trim
+from . import calibrate, measure, ngspice, poles, trim
 from .measure import MeasurementError
 from .ngspice import SimulationError
 from .trim import ROOT, TrimError
@@ -207,7 +207,7 @@ def parameters(range_, levels, admittance, dc):
 
     values = {
         "vp0": levels["p"], "vq0": levels["q"], "vr0": levels["r"], "vout0": levels["out"],
-        "vref0": dc["ref"], "iout_dc": dc["vxout"], "iref0": 10e-6,
+        "vref0": dc["ref"], "iout_dc": dc["vxout"], "iref0": 10e-6 - dc["ref"] / 10e6,
         "gm1": gm1, "gm2": gm2, "gm3": gm3, "gmb1": gmb1, "gds1": gds1, "gds2": gds2,
         "gsink": gsink, "gsource": gsource, "gmb3": gmb3, "gds3": gds3, "gmirror": gmirror, "mirror": mirror,
         "gout": gout, "gref": gref,
@@ -270,6 +270,23 @@ def run_model(corner, card, range_, code, osdi):
     return complex(real[0], imaginary[0]), frequencies, transfer
 
 
+def model_codes(corner, card, range_, osdi):
+    """Run the model at every code and return its transfer at f by code."""
+    frequency = trim.FREQUENCIES[range_]
+    control = []
+    for code in trim.CODES:
+        control += [f"alterparam code={code}", "reset", f"ac lin 1 {frequency:g} {frequency:g}",
+                    f"let hr = real({trim.TRANSFER})", f"let hi = imag({trim.TRANSFER})", f"wrdata {{ac{code}}} hr hi"]
+    params = {"range": range_, "f_sig": f"{frequency:g}", "code": 0}
+    paths = corner.simulate(f"model{range_}_codes", f"model, range {range_}, every code", params, control,
+                            [f"ac{code}" for code in trim.CODES], circuit=model_circuit(card))
+    points = []
+    for code in trim.CODES:
+        _, real, imaginary = measure.read_wrdata(paths[f"ac{code}"], 2)
+        points.append(complex(real[0], imaginary[0]))
+    return np.array(points)
+
+
 def first_order(values, range_):
     """Zero and pole of the core over f to first order, from the parameters."""
     frequency = trim.FREQUENCIES[range_]
@@ -317,17 +334,24 @@ def characterise(corner, code):
 
 
 def scaled_cards(by_code):
-    """Return the card of each range at mid code, with the code scaling fitted to codes 0, 8 and 15."""
-    current = np.log([(7 + code) / (7 + MID_CODE) for code in CARD_CODES])
+    """Return the card of each range at mid code, with exponents of the code scaling below and above it."""
+    current = {code: np.log((7 + code) / (7 + MID_CODE)) for code in CARD_CODES}
     cards = {}
     for range_ in trim.FREQUENCIES:
         card = model_params(by_code[MID_CODE], range_)
-        for exponent, names in (("alpha_gm", ("gm1", "gm2", "gm3")), ("alpha_g", ("gsink", "gsource"))):
-            slopes = [np.polyfit(current, np.log([by_code[code][range_][name] for code in CARD_CODES]), 1)[0]
-                      for name in names]
-            card[exponent] = float(np.mean(slopes))
-            progress(f"range {range_} {exponent} {card[exponent]:.3f} from "
-                     + ", ".join(f"{name} {slope:.3f}" for name, slope in zip(names, slopes)))
+        for exponent, names in (("alpha_gm", ("gm1", "gm2", "gm3")), ("alpha_source", ("gsource",))):
+            for side, end in (("low", CARD_CODES[0]), ("high", CARD_CODES[-1])):
+                slopes = [np.log(by_code[end][range_][name] / by_code[MID_CODE][range_][name]) / current[end]
+                          for name in names]
+                card[f"{exponent}_{side}"] = float(np.mean(slopes))
+                progress(f"range {range_} {exponent}_{side} {np.mean(slopes):.3f} from "
+                         + ", ".join(f"{name} {slope:.3f}" for name, slope in zip(names, slopes)))
+        for exponent, name in (("beta_p", "cp"), ("beta_q", "cq"), ("beta_r", "cr")):
+            for side, end in (("low", CARD_CODES[0]), ("high", CARD_CODES[-1])):
+                card[f"{exponent}_{side}"] = float(
+                    np.log(by_code[end][range_][name] / by_code[MID_CODE][range_][name]) / current[end])
+            progress(f"range {range_} {exponent} {card[exponent + '_low']:.3f} below code 8, "
+                     f"{card[exponent + '_high']:.3f} above")
         cards[range_] = card
     return cards
 
@@ -358,14 +382,19 @@ def compare(corner, osdi):
         figure("netlist_pole_ratio", main_pole(frequencies, netlist_transfer, frequency))
         figure("model_pole_ratio", main_pole(model_frequencies, model_transfer, frequency))
 
-    # the end codes, through the code scaling, for the long runs that use the model
-    for code in CARD_CODES:
-        if code == MID_CODE:
-            continue
-        for range_, (_, _, netlist_point, *_) in results[code].items():
-            model_point, *_ = run_model(corner, cards[range_], range_, code, osdi)
-            progress(f"range {range_}, code {code} through the code scaling: model {lag_deg(model_point):.2f} deg, "
-                     f"netlist {lag_deg(netlist_point):.2f} deg")
+    # every code through the code scaling, for the long runs that use the model
+    for range_, frequency in trim.FREQUENCIES.items():
+        progress(f"range {range_}, macro and model at every code")
+        _, transfers = trim.search_codes(corner, range_, frequency)
+        netlist_lags = measure.ac_lag_deg(transfers)
+        model_lags = measure.ac_lag_deg(model_codes(corner, cards[range_], range_, osdi))
+        errors = model_lags - netlist_lags
+        progress(f"range {range_} model minus netlist in deg by code 0 to 15: " + " ".join(f"{e:+.2f}" for e in errors))
+        code, _ = calibrate.calibrate(lambda code: netlist_lags[code])
+        model_code, _ = calibrate.calibrate(lambda code: model_lags[code])
+        progress(f"range {range_} trims to code {code} on the macro and {model_code} on the model")
+        figure("range", range_)
+        figure("code_error_deg", float(np.max(np.abs(errors))))
 
     path = corner.folder / "cards.json"
     path.write_text(json.dumps({"corner": corner.name, "cards": cards}, indent=1) + "\n")

@@ -46,15 +46,23 @@ module linquad(vdd, vss, iin, iout, iref, range, code0, code1, code2, code3);
     parameter real cr = 1e-12 from [0:inf);
     parameter real cout = 0.1e-12 from [0:inf);
 
-    // code scaling, I = Iu (n0 + CODE)
+    // code scaling, I = Iu (n0 + CODE), with exponents below and above mid code
     parameter real n0 = 7 from (0:inf);
-    parameter real alpha_gm = 0.65 from [0:2];
-    parameter real alpha_g = 1.0 from [0:2];
+    parameter real alpha_gm_low = 0.65 from [0:2];
+    parameter real alpha_gm_high = 0.65 from [0:2];
+    parameter real alpha_source_low = 1.0 from [0:3];
+    parameter real alpha_source_high = 1.0 from [0:3];
+    parameter real beta_p_low = 0 from [-2:2];
+    parameter real beta_p_high = 0 from [-2:2];
+    parameter real beta_q_low = 0 from [-2:2];
+    parameter real beta_q_high = 0 from [-2:2];
+    parameter real beta_r_low = 0 from [-2:2];
+    parameter real beta_r_high = 0 from [-2:2];
 
     // width of the logic threshold, smooth so the solver sees no step
     parameter real vsmooth = 0.02 from (0:inf);
 
-    real threshold, code, high, scale_gm, scale_g;
+    real threshold, code, high, current, scale_gm, scale_source, scale_p, scale_q, scale_r;
     real gp, gq, cpq, cp, cq;
     real vp, vq, vr, vo;
 
@@ -67,18 +75,32 @@ module linquad(vdd, vss, iin, iout, iref, range, code0, code1, code2, code3);
              + 2.0 * (1 + tanh((V(code2, vss) - threshold) / vsmooth))
              + 4.0 * (1 + tanh((V(code3, vss) - threshold) / vsmooth));
 
-        // scale gm and conductances with the DAC current
-        scale_gm = pow((n0 + code) / (n0 + 8), alpha_gm);
-        scale_g = pow((n0 + code) / (n0 + 8), alpha_g);
+        // scale gm and the conductances with the DAC current, which follows IREF too
+        // The source at Q has its own exponent, because its gate line couples Q back into it.
+        // The floor keeps pow() real while the operating point search passes through IREF near 0 V.
+        current = (n0 + code) / (n0 + 8) * max(0.01, 1 + gref * (V(iref, vss) - vref0) / iref0);
+        if (code < 8) begin
+            scale_gm = pow(current, alpha_gm_low);
+            scale_source = pow(current, alpha_source_low);
+            scale_p = pow(current, beta_p_low);
+            scale_q = pow(current, beta_q_low);
+            scale_r = pow(current, beta_r_low);
+        end else begin
+            scale_gm = pow(current, alpha_gm_high);
+            scale_source = pow(current, alpha_source_high);
+            scale_p = pow(current, beta_p_high);
+            scale_q = pow(current, beta_q_high);
+            scale_r = pow(current, beta_r_high);
+        end
 
         // conductances at P and Q
-        gp = (gmb1 + gds1) * scale_gm + gsink * scale_g;
-        gq = gds2 * scale_g + gsource * scale_g;
+        gp = (gmb1 + gds1 + gsink) * scale_gm;
+        gq = gds2 * scale_gm + gsource * scale_source;
 
         // capacitor bank by range
         cpq = cpq_low + high * (cpq_high - cpq_low);
-        cp = cp_low + high * (cp_high - cp_low);
-        cq = cq_low + high * (cq_high - cq_low);
+        cp = (cp_low + high * (cp_high - cp_low)) * scale_p;
+        cq = (cq_low + high * (cq_high - cq_low)) * scale_q;
 
         // deviations from the operating point
         vp = V(iin, vss) - vp0;
@@ -88,22 +110,24 @@ module linquad(vdd, vss, iin, iout, iref, range, code0, code1, code2, code3);
 
         // node P: M1 follower, body and sink, Cp
         I(iin, vss) <+ gm1 * scale_gm * (vp - vq) + gp * vp;
-        I(iin, vss) <+ ddt(cp * V(iin, vss));
+        I(iin, vss) <+ cp * ddt(V(iin, vss));
 
         // node Q: M2, source at Q, Cq
         I(q, vss) <+ gm2 * scale_gm * vp + gq * vq;
-        I(q, vss) <+ ddt(cq * V(q, vss));
+        I(q, vss) <+ cq * ddt(V(q, vss));
 
         // integrating capacitor C' between Q and P
-        I(q, iin) <+ ddt(cpq * V(q, iin));
+        // C dV/dt moves no charge when RANGE switches the section, so the transient after a RANGE edge is
+        // left to the transistors (range_edge bench).
+        I(q, iin) <+ cpq * ddt(V(q, iin));
 
         // node R: M3 into the mirror's input, Cr
         I(r, vss) <+ gm3 * scale_gm * (vr - vq) + (gmb3 + gds3 + gmirror) * scale_gm * vr;
-        I(r, vss) <+ ddt(cr * V(r, vss));
-        I(q, r) <+ ddt(cqr * V(q, r));
+        I(r, vss) <+ cr * scale_r * ddt(V(r, vss));
+        I(q, r) <+ cqr * scale_r * ddt(V(q, r));
 
         // output: the mirror's copy of its input current, against the standing source
-        I(iout, vss) <+ mirror * gmirror * scale_gm * vr + gout * scale_g * vo - iout_dc;
+        I(iout, vss) <+ mirror * gmirror * scale_gm * vr + gout * scale_gm * vo - iout_dc;
         I(iout, vss) <+ ddt(cout * V(iout, vss));
 
         // reference pin, a diode-connected input
