@@ -1,9 +1,13 @@
 // linquad trim controller
 
 module linquad_trim #(
-    parameter int SETTLE_CYCLES = 200,      // 20 us at 10 MHz
-    parameter int RANGE_BLANK_CYCLES = 128  // 12.8 us at 10 MHz
+    parameter int SETTLE_CYCLES = 200,          // 20 us at 10 MHz
+    parameter int RANGE_BLANK_CYCLES = 128,     // 12.8 us at 10 MHz
+    parameter int ANSWER_TIMEOUT_CYCLES = 1000  // 100 us, over twice a 20-cycle average at 500 kHz
 ) (
+    // start, err and err_valid come from the chip's sequencer and demodulator in
+    // the clk domain, and rst_n is released synchronously by the chip's reset
+    // synchronizer, so none of them has a synchronizer here. RANGE is a pin.
     input  logic              clk,
     input  logic              rst_n,
     input  logic              start,
@@ -16,23 +20,25 @@ module linquad_trim #(
     output logic              done
 );
 
-    localparam int SETTLE_WIDTH = $clog2(SETTLE_CYCLES + 1);
+    localparam int TIMER_CYCLES = SETTLE_CYCLES > ANSWER_TIMEOUT_CYCLES ? SETTLE_CYCLES : ANSWER_TIMEOUT_CYCLES;
+    localparam int TIMER_WIDTH = $clog2(TIMER_CYCLES + 1);
     localparam int BLANK_WIDTH = $clog2(RANGE_BLANK_CYCLES + 1);
 
-    typedef enum logic [1:0] {IDLE, SETTLE, WAIT} state_t;
+    typedef enum logic [1:0] {IDLE, SETTLE, WAIT, DRAIN} state_t;
     typedef enum logic [1:0] {SAR, LOWER, UPPER} step_t;
 
     state_t state;
     step_t step;
     logic [1:0] bit_index;
-    logic [SETTLE_WIDTH-1:0] settle_count;
+    logic [TIMER_WIDTH-1:0] timer;
     logic [BLANK_WIDTH-1:0] blank_count;
     logic [7:0] lower_magnitude;
     logic [2:0] range_sync;
     logic start_last;
+    logic stale;
 
     // Decode edges and the measurement
-    logic start_edge, range_edge, blanking, accept, err_positive;
+    logic start_edge, range_edge, restart, blanking, answer, accept, timed_out, abandon, err_positive;
     logic [7:0] err_magnitude;
     logic [3:0] sar_code;
 
@@ -42,9 +48,22 @@ module linquad_trim #(
     assign err_positive = !err[7] && err != 0;
     assign err_magnitude = err[7] ? 8'(-err) : 8'(err);
 
-    // Take err only on the first answer to the request. A pulse seen while
-    // meas_req is still high was sent before the chain saw the request.
-    assign accept = state == WAIT && err_valid && !meas_req;
+    // Trim again on start, and on a RANGE edge once a trim has been started,
+    // because the two ranges can trim to different codes
+    assign restart = start_edge || (range_edge && (busy || done));
+
+    // A pulse seen while meas_req is still high was sent before the chain saw
+    // the request, so it answers nothing
+    assign answer = err_valid && !meas_req;
+
+    // The demodulator answers every request once and in order, with no bound on
+    // its latency. A request left in WAIT by a restart or the timeout still owes
+    // its answer (stale). No new request goes out until that answer has come and
+    // been thrown away, or until it is counted as lost one timeout after the
+    // settling time, so the first answer in WAIT is always the request's own.
+    assign accept = state == WAIT && answer;
+    assign timed_out = state == WAIT && timer == 0 && !answer;
+    assign abandon = (state == WAIT && restart && !answer) || timed_out;
 
     // Keep or clear the bit under test, then set the next one
     always_comb begin
@@ -77,13 +96,23 @@ module linquad_trim #(
             blank_count <= blank_count - 1'b1;
     end
 
+    // Note an answer owed to an abandoned request
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            stale <= 1'b0;
+        else if (abandon)
+            stale <= 1'b1;
+        else if (answer || (state == DRAIN && timer == 0))
+            stale <= 1'b0;
+    end
+
     // Run the search
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state <= IDLE;
             step <= SAR;
             bit_index <= 2'd3;
-            settle_count <= '0;
+            timer <= '0;
             lower_magnitude <= '0;
             code <= 4'd0;
             meas_req <= 1'b0;
@@ -92,13 +121,11 @@ module linquad_trim #(
         end else begin
             meas_req <= 1'b0;
 
-            // Restart on start, and on a RANGE edge during the search because
-            // the earlier decisions were taken in the other range
-            if (start_edge || (range_edge && busy)) begin
+            if (restart) begin
                 state <= SETTLE;
                 step <= SAR;
                 bit_index <= 2'd3;
-                settle_count <= SETTLE_WIDTH'(SETTLE_CYCLES);
+                timer <= TIMER_WIDTH'(SETTLE_CYCLES);
                 code <= 4'd8;
                 busy <= 1'b1;
                 done <= 1'b0;
@@ -108,18 +135,39 @@ module linquad_trim #(
 
                     // Wait for the chain to settle, then request one measurement
                     SETTLE: begin
-                        if (settle_count != 0)
-                            settle_count <= settle_count - 1'b1;
-                        else if (!blanking) begin
+                        if (timer != 0)
+                            timer <= timer - 1'b1;
+                        else if (stale) begin
+                            timer <= TIMER_WIDTH'(ANSWER_TIMEOUT_CYCLES);
+                            state <= DRAIN;
+                        end else if (!blanking) begin
                             meas_req <= 1'b1;
+                            timer <= TIMER_WIDTH'(ANSWER_TIMEOUT_CYCLES);
                             state <= WAIT;
                         end
                     end
 
-                    WAIT: begin
-                        if (accept) begin
+                    // Hold the request until the owed answer has come or is lost
+                    DRAIN: begin
+                        if (answer || timer == 0) begin
+                            timer <= '0;
                             state <= SETTLE;
-                            settle_count <= SETTLE_WIDTH'(SETTLE_CYCLES);
+                        end else
+                            timer <= timer - 1'b1;
+                    end
+
+                    WAIT: begin
+                        // Ask again at the same code when no answer comes in time.
+                        // busy stays high, so a dead demodulator shows as a trim
+                        // that never ends.
+                        if (timed_out) begin
+                            state <= SETTLE;
+                            timer <= TIMER_WIDTH'(SETTLE_CYCLES);
+                        end else if (!accept)
+                            timer <= timer - 1'b1;
+                        else begin
+                            state <= SETTLE;
+                            timer <= TIMER_WIDTH'(SETTLE_CYCLES);
 
                             case (step)
                                 // Decide one bit, MSB first

@@ -16,7 +16,7 @@ from linquad import logic  # noqa: E402
 from linquad.calibrate import calibrate, read_lag_curves  # noqa: E402
 from linquad.logic import LogicError  # noqa: E402
 
-FINISH = "linquad_trim_tb.sv:196: $finish called at 14836750000 (1ps)"
+FINISH = "linquad_trim_tb.sv:289: $finish called at 31686150000 (1ps)"
 
 
 def require_icarus():

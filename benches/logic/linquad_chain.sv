@@ -15,6 +15,8 @@ module linquad_chain #(
     output logic              err_valid
 );
 
+    localparam int QUEUE_DEPTH = 16;
+
     // err of every code in both ranges, loaded by the testbench
     logic signed [7:0] err_table [0:1][0:15];
 
@@ -22,13 +24,30 @@ module linquad_chain #(
     // N for about one cycle in N
     int stray_period = 8;
 
+    // Faults set by the testbench. Requests are numbered from 0 in the order
+    // the chain sees them (see requests).
+    int latency = -1;        // cycles from request to answer, -1 for 3 to 18 at random
+    int drop_request = -1;   // request whose answer is never sent
+    int late_request = -1;   // request answered late_cycles after it, with a wrong err
+    int late_cycles = 0;
+    logic deaf = 1'b0;       // requests seen while set are never answered
+
     logic [15:0] lfsr = SEED;
     logic signed [7:0] held = 'x;
-    logic pending = 1'b0;
-    logic [3:0] request_code;
-    int countdown;
+    logic [3:0] queue_code [0:QUEUE_DEPTH-1];
+    int queue_due [0:QUEUE_DEPTH-1];
+    logic queue_lost [0:QUEUE_DEPTH-1];
+    logic queue_late [0:QUEUE_DEPTH-1];
+    logic queue_range [0:QUEUE_DEPTH-1];
+    int queue_head = 0;
+    int queue_count = 0;
+    int last_due = 0;
+    logic lost_last = 1'b0;
     int cycle = 0;
+    int requests = 0;
     int answers = 0;
+    int dropped = 0;
+    int overflows = 0;
     int last_range_edge = -1000000;
     logic range_last;
 
@@ -50,13 +69,15 @@ module linquad_chain #(
 
     always @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            pending <= 1'b0;
+            queue_count = 0;
             err_valid <= 1'b0;
             err <= held;
             range_last <= range;
         end else begin
             logic in_window;
+            logic answered;
             logic signed [7:0] value;
+            int due, slot;
 
             // Track RANGE at the pin
             cycle <= cycle + 1;
@@ -68,27 +89,53 @@ module linquad_chain #(
             lfsr <= step_lfsr(lfsr);
             err_valid <= 1'b0;
             err <= held;
+            answered = 1'b0;
 
-            if (pending) begin
-                // Answer late, with a wrong err inside the window
-                if (countdown == 0) begin
-                    value = err_table[range][request_code];
-                    if (in_window)
+            // Answer the oldest request when due, with a wrong err inside the window
+            // or when RANGE has moved since the request
+            if (queue_count > 0 && cycle >= queue_due[queue_head]) begin
+                if (queue_lost[queue_head]) begin
+                    dropped++;
+                    lost_last = 1'b1;
+                end else begin
+                    value = err_table[range][queue_code[queue_head]];
+                    if (in_window || queue_late[queue_head] || queue_range[queue_head] !== range)
                         value = wrong(value);
                     held <= value;
                     err <= value;
                     err_valid <= 1'b1;
-                    pending <= 1'b0;
-                    answers <= answers + 1;
-                end else
-                    countdown <= countdown - 1;
-            end else if (meas_req === 1'b1) begin
-                // Take the request at the code it sees, with a varied delay
-                pending <= 1'b1;
-                request_code <= code;
-                countdown <= 2 + lfsr[3:0];
-            end else if (stray_due(lfsr, stray_period, in_window)) begin
-                // Emit a stray pulse that would mislead a controller taking it
+                    answers++;
+                    answered = 1'b1;
+                end
+                queue_head = (queue_head + 1) % QUEUE_DEPTH;
+                queue_count--;
+            end
+
+            // Take a request at the code it sees, behind any still owed
+            if (meas_req === 1'b1) begin
+                if (queue_count == QUEUE_DEPTH)
+                    overflows++;
+                else begin
+                    due = cycle + (latency >= 0 ? latency : 3 + lfsr[3:0]);
+                    if (requests == late_request)
+                        due = cycle + late_cycles;
+                    if (queue_count > 0 && due <= last_due)
+                        due = last_due + 1;
+                    slot = (queue_head + queue_count) % QUEUE_DEPTH;
+                    queue_code[slot] = code;
+                    queue_due[slot] = due;
+                    queue_lost[slot] = deaf || requests == drop_request;
+                    queue_late[slot] = requests == late_request;
+                    queue_range[slot] = range;
+                    queue_count++;
+                    last_due = due;
+                end
+                requests++;
+                lost_last = 1'b0;
+            end else if (queue_count == 0 && !answered && !lost_last && stray_due(lfsr, stray_period, in_window)) begin
+                // Emit a stray pulse that would mislead a controller taking it. A
+                // lost answer holds strays off until the next request, since the
+                // controller still waits for it and takes the first pulse.
                 err <= wrong(err_table[range][code]);
                 err_valid <= 1'b1;
             end

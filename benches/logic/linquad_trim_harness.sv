@@ -5,6 +5,7 @@
 module linquad_trim_harness #(
     parameter int SETTLE_CYCLES = 200,
     parameter int RANGE_BLANK_CYCLES = 128,
+    parameter int ANSWER_TIMEOUT_CYCLES = 1000,
     parameter logic [15:0] SEED = 16'hACE1,
     parameter string LABEL = "standard"
 ) (
@@ -31,7 +32,8 @@ module linquad_trim_harness #(
 
     linquad_trim #(
         .SETTLE_CYCLES(SETTLE_CYCLES),
-        .RANGE_BLANK_CYCLES(RANGE_BLANK_CYCLES)
+        .RANGE_BLANK_CYCLES(RANGE_BLANK_CYCLES),
+        .ANSWER_TIMEOUT_CYCLES(ANSWER_TIMEOUT_CYCLES)
     ) dut (
         .clk(clk), .rst_n(rst_n), .start(start), .range(range), .meas_req(meas_req),
         .err(err), .err_valid(err_valid), .code(code), .busy(busy), .done(done)
@@ -53,6 +55,8 @@ module linquad_trim_harness #(
     logic busy_last, meas_req_last, range_last;
     int since_code = 0;
     int since_range = 1000000;
+    int since_request = 1000000;
+    logic moved = 1'b1;
 
     always @(posedge clk) begin
         cycle <= cycle + 1;
@@ -87,7 +91,19 @@ module linquad_trim_harness #(
                 // Allow a request made before the controller can have seen the edge
                 if (since_range >= SYNC_CYCLES && since_range < WINDOW_CYCLES)
                     fail($sformatf("meas_req %0d cycles after a RANGE edge", since_range));
+
+                // Ask again at the same code only after the timeout, the settling time
+                // and the wait for the lost answer
+                if (!moved && since_request <= 2 * ANSWER_TIMEOUT_CYCLES + SETTLE_CYCLES)
+                    fail($sformatf("meas_req again %0d cycles after an unanswered one", since_request));
             end
+
+            // Note whether anything but the timeout can explain the next request
+            if (meas_req === 1'b1)
+                moved = 1'b0;
+            else if (err_valid === 1'b1 || start === 1'b1 || since_code == 0 || since_range == 0)
+                moved = 1'b1;
+            since_request = meas_req === 1'b1 ? 0 : since_request + 1;
         end
 
         code_last <= code;
@@ -125,18 +141,25 @@ module linquad_trim_harness #(
         return best;
     endfunction
 
-    // Change RANGE and wait out the window
+    // Let the answers still owed from the last case arrive, then change RANGE
+    // and wait out the window
     task automatic set_range(input logic value);
+        for (int count = 0; count < LIMIT_CYCLES && chain.queue_count != 0; count++)
+            @(posedge clk);
+        if (chain.queue_count != 0)
+            fail($sformatf("%0d answers still owed before the case", chain.queue_count));
         if (range !== value) begin
             @(negedge clk) range = value;
             repeat (RANGE_BLANK_CYCLES + 50) @(posedge clk);
         end
     endtask
 
+    // Count from the edge that takes start, since a RANGE edge after done may
+    // have started a trim that makes a request just before it
     task automatic pulse_start();
         @(negedge clk) start = 1'b1;
-        requests = 0;
         @(negedge clk) start = 1'b0;
+        requests = 0;
     endtask
 
     task automatic wait_done(output logic finished);
@@ -158,16 +181,17 @@ module linquad_trim_harness #(
         end
     endtask
 
-    task automatic report(input string name, input logic finished, input int range_index, output int result);
+    task automatic report(input string name, input logic finished, input int range_index, input int allowed,
+                          output int result);
         int wanted = expected(range_index);
         logic ok;
         string verdict;
         result = code;
-        ok = finished && result == wanted && requests <= MAX_REQUESTS;
+        ok = finished && result == wanted && requests <= allowed;
         cases++;
         if (!finished)
             fail($sformatf("%s did not finish within %0d cycles", name, LIMIT_CYCLES));
-        if (requests > MAX_REQUESTS)
+        if (requests > allowed)
             fail($sformatf("%s took %0d measurements", name, requests));
         verdict = ok ? "ok" : "FAIL";
         $display("case %s: code %0d expected %0d %s", name, result, wanted, verdict);
@@ -183,7 +207,7 @@ module linquad_trim_harness #(
         set_range(range_value);
         pulse_start();
         wait_done(finished);
-        report(name, finished, range_value, result);
+        report(name, finished, range_value, MAX_REQUESTS, result);
     endtask
 
     // Start again while busy after the chain has changed
@@ -198,7 +222,7 @@ module linquad_trim_harness #(
         load_both(8, second_crossing, 3);
         pulse_start();
         wait_done(finished);
-        report(name, finished, 0, result);
+        report(name, finished, 0, MAX_REQUESTS, result);
     endtask
 
     // Toggle RANGE after a given request or answer of a trim in range 0, with a
@@ -222,7 +246,7 @@ module linquad_trim_harness #(
         repeat (SYNC_CYCLES) @(posedge clk);
         @(negedge clk) requests = 0;
         wait_done(finished);
-        report(name, finished, 1, result);
+        report(name, finished, 1, MAX_REQUESTS, result);
     endtask
 
     // Start inside the window of a RANGE edge made while idle
@@ -236,7 +260,134 @@ module linquad_trim_harness #(
         repeat (gap_cycles) @(posedge clk);
         pulse_start();
         wait_done(finished);
-        report(name, finished, 1, result);
+        report(name, finished, 1, MAX_REQUESTS, result);
+    endtask
+
+    // Restart by start or by a RANGE edge a few cycles after a given request,
+    // while its answer is still owed, with every answer latency_cycles late
+    task automatic owed_restart_case(input string name, input logic by_range, input int at_request,
+                                     input int delay_cycles, input int latency_cycles);
+        logic finished;
+        int result;
+        set_range(1'b0);
+        chain.latency = latency_cycles;
+        pulse_start();
+        while (requests < at_request)
+            @(posedge clk);
+        repeat (delay_cycles) @(posedge clk);
+        if (chain.queue_count == 0)
+            fail($sformatf("%s: no answer owed at the restart", name));
+        if (by_range) begin
+            @(negedge clk) range = 1'b1;
+            repeat (SYNC_CYCLES) @(posedge clk);
+            @(negedge clk) requests = 0;
+        end else
+            pulse_start();
+        wait_done(finished);
+        chain.latency = -1;
+        report(name, finished, by_range ? 1 : 0, MAX_REQUESTS, result);
+    endtask
+
+    // Restart by start while an answer is owed, then by a RANGE edge gap_cycles
+    // later, before that answer has come
+    task automatic double_restart_case(input string name, input int latency_cycles, input int gap_cycles);
+        logic finished;
+        int result;
+        set_range(1'b0);
+        chain.latency = latency_cycles;
+        pulse_start();
+        while (requests < 2)
+            @(posedge clk);
+        repeat (5) @(posedge clk);
+        pulse_start();
+        repeat (gap_cycles) @(posedge clk);
+        if (chain.queue_count == 0)
+            fail($sformatf("%s: no answer owed at the RANGE edge", name));
+        @(negedge clk) range = 1'b1;
+        repeat (SYNC_CYCLES) @(posedge clk);
+        @(negedge clk) requests = 0;
+        wait_done(finished);
+        chain.latency = -1;
+        report(name, finished, 1, MAX_REQUESTS, result);
+    endtask
+
+    // Lose the answer to one request of the trim, which the timeout must recover
+    // with one more request
+    task automatic lost_answer_case(input string name, input int lost_index);
+        logic finished;
+        int result;
+        set_range(1'b0);
+        pulse_start();
+        chain.drop_request = chain.requests + lost_index;
+        wait_done(finished);
+        if (chain.drop_request >= chain.requests)
+            fail($sformatf("%s: request %0d was never made", name, lost_index));
+        chain.drop_request = -1;
+        report(name, finished, 0, MAX_REQUESTS + 1, result);
+    endtask
+
+    // Answer one request after late_cycles with a wrong err, which the
+    // controller must throw away once the timeout has abandoned the request
+    task automatic late_answer_case(input string name, input int late_index, input int late_cycles);
+        logic finished;
+        int result;
+        set_range(1'b0);
+        pulse_start();
+        chain.late_request = chain.requests + late_index;
+        chain.late_cycles = late_cycles;
+        wait_done(finished);
+        if (chain.late_request >= chain.requests)
+            fail($sformatf("%s: request %0d was never made", name, late_index));
+        chain.late_request = -1;
+        report(name, finished, 0, MAX_REQUESTS + 1, result);
+    endtask
+
+    // Leave every request unanswered for dead_cycles. The controller must keep
+    // busy high and ask again after every timeout, then trim once answers return.
+    task automatic dead_case(input string name, input int dead_cycles);
+        logic finished;
+        logic held = 1'b1;
+        int result;
+        int retries;
+        set_range(1'b0);
+        chain.deaf = 1'b1;
+        pulse_start();
+        repeat (dead_cycles) begin
+            @(posedge clk);
+            held = held && busy === 1'b1 && done === 1'b0;
+        end
+        retries = dead_cycles / (2 * ANSWER_TIMEOUT_CYCLES + SETTLE_CYCLES + 4);
+        if (!held)
+            fail($sformatf("%s: busy fell or done rose with no answer", name));
+        if (requests < retries)
+            fail($sformatf("%s: %0d requests in %0d cycles with no answer, at least %0d expected",
+                           name, requests, dead_cycles, retries));
+        @(negedge clk) chain.deaf = 1'b0;
+        requests = 0;
+        wait_done(finished);
+        report(name, finished, 0, MAX_REQUESTS, result);
+    endtask
+
+    // Trim in one range, then toggle RANGE while idle. done must fall and the
+    // trim must run again to the code of the new range.
+    task automatic range_after_done_case(input string name, input logic from_range);
+        logic finished;
+        logic fell = 1'b0;
+        int result;
+        set_range(from_range);
+        pulse_start();
+        wait_done(finished);
+        report($sformatf("%s, first trim", name), finished, from_range, MAX_REQUESTS, result);
+        @(negedge clk) range = !from_range;
+        for (int count = 0; count < SYNC_CYCLES + 1; count++) begin
+            @(posedge clk);
+            fell = fell || (done === 1'b0 && busy === 1'b1);
+        end
+        if (!fell)
+            fail($sformatf("%s: done %b busy %b after the RANGE edge", name, done, busy));
+        @(negedge clk) requests = 0;
+        wait_done(finished);
+        report(name, finished, !from_range, MAX_REQUESTS, result);
     endtask
 
 endmodule

@@ -10,6 +10,8 @@ module linquad_trim_tb;
     logic rst_n = 1'b1;
     int failures = 0;
     int stray_index = 0;
+    int latencies [3] = '{250, 400, 900};
+    int late_cycles [3] = '{1100, 1500, 2000};
 
     always #50 clk = !clk;
 
@@ -82,6 +84,21 @@ module linquad_trim_tb;
             $display("error: %s holds %0d corners and %0d points, not 5 and 160", path, corner_count, entries);
             failures++;
         end
+    endtask
+
+    // Load one corner's curve into both controllers' chains
+    task automatic load_corner(input string corner);
+        int index = corner_index(corner);
+        if (index < 0) begin
+            $display("error: no %s curve", corner);
+            failures++;
+            return;
+        end
+        for (int range_index = 0; range_index < 2; range_index++)
+            for (int code = 0; code < 16; code++) begin
+                standard.chain.err_table[range_index][code] = 8'(lag_to_err(lag[index][range_index][code]));
+                short_settle.chain.err_table[range_index][code] = 8'(lag_to_err(lag[index][range_index][code]));
+            end
     endtask
 
     task automatic next_strays();
@@ -198,6 +215,73 @@ module linquad_trim_tb;
         next_strays();
         short_settle.load_both(8, 9, 3);
         short_settle.run_case("short settle crossing 9-10", 1'b0, result);
+
+        // Restart while an answer longer than the settling time is still owed
+        $display("logic: restarts with an answer owed");
+        load_corner("typ");
+        foreach (latencies[index]) begin
+            next_strays();
+            standard.owed_restart_case($sformatf("typ, start 5 cycles after request 2, latency %0d", latencies[index]),
+                                       1'b0, 2, 5, latencies[index]);
+            next_strays();
+            standard.owed_restart_case($sformatf("typ, start 5 cycles after request 5, latency %0d", latencies[index]),
+                                       1'b0, 5, 5, latencies[index]);
+        end
+        standard.load_line(0, 8, 3, 3);
+        standard.load_line(1, 8, 11, 3);
+        foreach (latencies[index]) begin
+            next_strays();
+            standard.owed_restart_case($sformatf("RANGE edge 5 cycles after request 2, latency %0d", latencies[index]),
+                                       1'b1, 2, 5, latencies[index]);
+            next_strays();
+            standard.owed_restart_case($sformatf("RANGE edge 5 cycles after request 4, latency %0d", latencies[index]),
+                                       1'b1, 4, 5, latencies[index]);
+        end
+        next_strays();
+        standard.double_restart_case("start, then RANGE edge 300 cycles later, latency 900", 900, 300);
+        next_strays();
+        short_settle.load_line(0, 8, 3, 3);
+        short_settle.load_line(1, 8, 11, 3);
+        short_settle.owed_restart_case("short settle, start 5 cycles after request 2, latency 60", 1'b0, 2, 5, 60);
+        next_strays();
+        short_settle.owed_restart_case("short settle, RANGE edge 5 cycles after request 2, latency 250", 1'b1, 2, 5, 250);
+
+        // Recover a lost answer by the timeout, and throw away one that comes after it
+        $display("logic: lost and late answers");
+        load_corner("typ");
+        for (int lost = 0; lost < 6; lost += 2) begin
+            next_strays();
+            standard.lost_answer_case($sformatf("typ, answer to request %0d lost", lost + 1), lost);
+        end
+        load_corner("slow");
+        next_strays();
+        standard.lost_answer_case("slow, answer to request 6 lost", 5);
+        load_corner("typ");
+        foreach (late_cycles[index]) begin
+            next_strays();
+            standard.late_answer_case($sformatf("typ, answer to request 2 after %0d cycles", late_cycles[index]),
+                                      1, late_cycles[index]);
+        end
+        next_strays();
+        standard.late_answer_case("typ, answer to request 5 after 1500 cycles", 4, 1500);
+        next_strays();
+        standard.dead_case("typ, no answer for 10000 cycles", 10000);
+
+        // Trim again after a RANGE edge while idle
+        $display("logic: RANGE edges after the trim");
+        load_corner("slow");
+        next_strays();
+        standard.range_after_done_case("slow, RANGE 0 to 1 after done", 1'b0);
+        next_strays();
+        standard.range_after_done_case("slow, RANGE 1 to 0 after done", 1'b1);
+        standard.load_line(0, 8, 3, 3);
+        standard.load_line(1, 8, 11, 3);
+        next_strays();
+        standard.range_after_done_case("codes 3 and 11, RANGE 0 to 1 after done", 1'b0);
+        short_settle.load_line(0, 8, 3, 3);
+        short_settle.load_line(1, 8, 11, 3);
+        next_strays();
+        short_settle.range_after_done_case("short settle, codes 3 and 11, RANGE 1 to 0 after done", 1'b1);
 
         failures += standard.failures + short_settle.failures;
         $display("logic: %0d cases", standard.cases + short_settle.cases);
