@@ -76,3 +76,8 @@ kit-rules:
 .PHONY: flow
 flow:
 	$(PYTHON) flow/harden.py
+
+# power-up calibration on the model at every corner, outside CI
+.PHONY: calibration
+calibration: deps layout
+	$(PYTHON) -m linquad.record
