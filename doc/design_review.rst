@@ -31,9 +31,9 @@ Plan review
    * - R3
      - M1's body effect and the sink's conductance were missing from the core equation and the model.
      - high
-     - M1 has 12 fingers against 8 for M2 (gm1 of 336 uS against 289 uS), so gm1 = gm2 + gP. The model is not built yet and is listed.
-     - op (gmb1_ratio) at each corner on the schematic, then the model bench
-     - gmb1/gm1 of 0.109 to 0.112 at typ and 0.104 to 0.118 over the corners, measured on the schematic of the first circuit. The core is now simulated from its extraction, which renumbers its devices, so the op bench no longer reads gm of M1. The model bench, which will take gm1 and gmb1 from a block simulation, is pending.
+     - M1 has 12 fingers against 8 for M2, so gm1 = gm2 + gP. The model takes gm1, gmb1, gds1 and the sink's conductance from block simulations of the extracted core and the bias at the same corner.
+     - model at every corner
+     - At code 8, gmb1/gm1 is 0.104 to 0.116 over the corners (0.110 at typ, gm1 of 371 uS), and gm1 - (gm2 + gP) lies within -1.7 to +12.4 uS, under 3 % of gm1. The model lags the extracted netlist by 0.53 to 0.98 degree at code 8.
    * - R4
      - The sink at P was in triode at the hot corners, and the low-range ripple reached 1.8 dB.
      - high
@@ -55,9 +55,9 @@ Plan review
    * - R7
      - The controller's neighbour comparison could wrap from code 15 to code 0.
      - medium
-     - No comparison past code 15 or below code 0. The Python trim picks from codes 0 to 15 only.
-     - trim (Python), then the logic bench with err all positive and all negative
-     - The Python trim cannot wrap. The controller is not built yet and is listed.
+     - No comparison past code 15 or below code 0, in the controller and in the Python trim (``linquad/calibrate.py``).
+     - logic, with err all positive and all negative, and the planted fault trim_neighbour_wrap
+     - All positive ends at code 15 and all negative at code 0, with no wrap. The planted fault, which drops the guard at code 15, is caught by the logic bench (4 failures). The Python trim's tests cover the same cases.
    * - R8
      - The input resonance was understated, peaking the high range by 0.86 dB.
      - medium
@@ -82,8 +82,8 @@ Second review of the plan
      - The trim controller can act on a phase error measured at the previous code. A demodulator that holds or filters err drives the search from code 8 down to code 0, over 20 degrees off.
      - high
      - The controller must use only an error measured wholly at the new, settled code. It issues a measure request after each code change and a settling time, the demodulator restarts its average and answers with one err_valid pulse, and the logic bench returns err late with the old value held until then.
-     - logic bench (not built yet)
-     - Not built. The rule stands in the controller's pending entry.
+     - logic
+     - The testbench's chain model answers 4 to 19 cycles late with the old err held, sends stray pulses with misleading err, and the controller reaches the code nearest 90 degrees in every case (0 failures in 141 cases).
    * - S2
      - The chain gain was about 0.45, some 7 dB low, and no row checked it.
      - high
@@ -110,14 +110,14 @@ The section's bottom plates moved to an internal node, and the range switch move
      - In the high range the section's bottom-plate parasitic (0.35 to 0.5 pF, more with metal under the section) hangs on Q through the 66 pF section, and adds 1.1 to 1.6 degrees of lag that a model fitted to schematic runs would miss.
      - medium
      - An estimated 0.45 pF from the internal node to VSS stands in the bank's schematic until it is drawn. The layout keeps all metal out from under the section, and the model counts the plate in Cq (high range) and Cp (low range).
-     - trim at every corner now, the extracted bank and the model bench later
-     - The bank is drawn with no metal under the section, and its extraction puts 409 fF from S to VSS. Every run above uses it. The model is pending.
+     - trim at every corner, model at every corner
+     - The bank is drawn with no metal under the section, and its extraction puts 409 fF from S to VSS. Every run above uses it. The model takes Cp and Cq of each range from an AC simulation of the extracted bank, so the plate is counted, and it agrees with the netlist within 0.98 degree at code 8.
    * - C2
      - When RANGE goes from 1 to 0, Cu's charge spreads over 86 pF, M1 cuts off, and the bias recharges C' in about 5 us.
      - low
-     - The trim discards its measurements for at least 10 us after a RANGE edge. This rule is part of the controller's pending entry.
-     - logic bench (not built yet)
-     - Not built.
+     - The controller ignores err for 128 cycles (12.8 us) after a RANGE edge. A bench shows the settling on the transistors.
+     - logic, range_edge at every corner
+     - The logic bench answers with a wrong err inside the window, and the controller ignores it. V(IIN) and V(Q) settle within 0.5 mV in at most 5.36 us (slow_hot, code 0, from 1 to 0), held by the project row range_settle at 10 us.
    * - C3
      - The switch's stated resistance held only up to V(IIN) = 0.40 V, while V(IIN) reaches 0.43 V at slow, code 15.
      - low
@@ -153,13 +153,13 @@ The first circuit was read and simulated by a reviewer who had no part in it, wi
      - medium
      - A bench fits the chain's transfer i(vload)/i(vsrc) from f/20 to 200 f with partial fractions (vector fitting) and prints the next pole above the main one, with the source's 2 pF taken out (second_pole_ratio) and left in (source_pole_ratio). A pole within 10 % of a left-half-plane zero counts as a doublet. The method is checked on transfers with known poles in tests/test_poles.py. The project row second_pole holds the first at 10 or more.
      - poles at every corner, both ranges
-     - Second pole at 17.8 f worst (fast, high range) and 69 f or more in the low range. It is the output mirror's pole at R, because the core's own lies higher. With the source's 2 pF in, the high range has a pole at 6.4 to 8.1 f.
+     - Second pole at 17.8 f worst (fast, high range) and 69 f or more in the low range. It is the output mirror's pole at R, because the core's own lies higher. With the source's 2 pF in, the high range has a pole at 6.4 to 8.1 f. The model carries the same pole through Cr at R, and its main pole lies within 5 % of the netlist's at every corner.
    * - F3
      - One trim holds only near the temperature it was made at.
      - high for the product, outside the rows
-     - A bench trims at typ and 27 C, keeps the code and prints the lag at -40 C and 85 C. The stretch rows one_trim and one_trim_hot hold it at 86 to 94 degrees and gate nothing. The controller must trim again on every start, which stands in its pending entry.
-     - drift at typ
-     - Code 6 lags 76.7 / 77.0 degrees at -40 C and 100.0 / 102.7 degrees at 85 C (low / high range). Both stretch rows miss and are printed.
+     - A bench trims at typ and 27 C, keeps the code and prints the lag from -40 C to 85 C with the window where it stays within 86 to 94 degrees. The stretch rows one_trim and one_trim_hot hold it at 86 to 94 degrees and gate nothing. The controller trims again on every start and every RANGE edge, and the datasheet states the window.
+     - drift at typ, logic
+     - Code 6 lags 76.7 / 77.0 degrees at -40 C and 100.0 / 102.7 degrees at 85 C (low / high range), so one trim holds from 8.8 to 42.3 C in both ranges. Both stretch rows miss and are printed. The logic bench restarts a trim during a trim and after one.
    * - F4
      - Stale text: the finger-width note gave the range switch as 60 um in six fingers, and the switch row's description stopped at 0.40 V.
      - low
@@ -220,3 +220,69 @@ The rebuilt output stage and bias of F1 were reviewed against the specification 
      - The lag at f lies within 0.15 degree of a run with NREF held by an ideal 1 uF capacitor, and the second pole is 17.8 f or more.
 
 Checked and found sound in the change: the trimmed codes and the phase at every code within 0.2 degree of the old output, flatness at the trimmed codes at most 0.63 dB, the phase of V(R)/V(Q) at 2 MHz (-2.6 degrees at typ), the local loop that MR's cascode adds (at most -10 dB of loop gain from 1 kHz to 10 GHz), start-up after a 2 us and a 100 us supply ramp, and the headroom of the P sinks, the split sink, the NREF diode, M3 and the standing source (at least 51 mV). The phase sigma rose to 0.53 / 0.57 degree at slow because the reference legs are smaller, within 1.5 and the 1-degree stretch. Not checked by the review: the extracted layout, mismatch at corners other than slow and typ, IREF arriving after VDD, settling at a code step, supply rejection and noise.
+
+Review of the trim controller and the model
+-------------------------------------------
+
+The trim controller, its measurement protocol, the Verilog-A model and the Python trim were reviewed against the specification alone by a reviewer who had no part in them. The reviewer ran the controller in Icarus against a demodulator model of its own and the model in ngspice with the fixture's source and load. The figures in the failing cases are the reviewer's, and the results are those of the landed design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 25 17 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Run that covers it
+     - Result
+   * - T1
+     - A late answer to a cancelled request was taken as the answer to the next one. With a restart 5 cycles after the request at code 12 and an answer latency of 250 cycles, the typical curve trimmed to code 7 (94.5 degrees), and a restart during the fourth request at slow_hot ended 20 degrees off.
+     - high
+     - A request abandoned by a restart or a timeout marks its answer as owed. The controller holds its next request until the owed answer has arrived and been discarded, or for one more timeout. Discarding the next answer with the new request already out failed the lost-answer cases, because the retry's own answer was thrown away. The demodulator's latency must stay under about 220 us, which the datasheet states.
+     - logic
+     - 15 cases restart by start or by a RANGE edge while an answer is owed, at latencies of 60 to 900 cycles, and 4 send a late answer with a wrong err beyond the timeout. All pass, and every one of them fails on the previous controller.
+   * - T2
+     - A RANGE edge after a finished trim left done high with the code of the other range.
+     - medium
+     - Every RANGE edge restarts the trim once a trim has been started, after the blanking window.
+     - logic
+     - Four cases flip RANGE after done in both directions. done falls and the trim ends at the new range's code.
+   * - T3
+     - With no answer the controller waited forever.
+     - medium
+     - ANSWER_TIMEOUT_CYCLES (1000 cycles, 100 us) gives a request up and asks again with busy held, so a lost answer is recovered and a dead demodulator shows as busy staying high.
+     - logic
+     - Four lost answers are recovered. With no answer for 10,000 cycles the controller retries at least 4 times and completes once answers return.
+   * - T4
+     - The model's switched C' dumped the section's charge on a RANGE edge (23 pC onto 20 pF from 0 to 1, a spike of -524 uA), so it showed the wrong edge as the worst one and could not check the recovery or the blanking.
+     - medium
+     - The model writes the capacitor currents as C dV/dt, which moves no charge when RANGE switches, and RANGE transients are shown on the transistors by a new bench.
+     - range_edge at every corner
+     - V(IIN) and V(Q) settle within 0.5 mV in at most 5.36 us, against the 12.8 us that the controller waits. The edge from 1 to 0 is the slow one.
+   * - T5
+     - The model was compared only at code 8, where its parameters come from. A single exponent for gm could leave 1 to 2 degrees of error at codes 0 and 15, where fast_cold and slow_hot trim.
+     - medium
+     - gm scales by separate exponents below and above code 8, the source at Q by its own, and Cp, Cq and Cr by exponents of their own, each taken from the block simulations at codes 0, 8 and 15. The model bench compares the model with the netlist at every code, held by the project row model_codes at 2 degrees.
+     - model at every corner
+     - The model lags the netlist by 0.11 to 1.22 degrees over every code, corner and range. With one exponent for every conductance the error had reached 2.35 degrees at slow, code 0, high range.
+   * - T6
+     - The trim crossing lies at about code 0.2 at fast_cold and 14.6 at slow_hot, which looked like 1 to 2 degrees of margin before the DAC runs out.
+     - medium
+     - No change. The trim fails only when the end code's own lag leaves 86 to 94 degrees. Code 0 lags 91.17 / 93.44 degrees at fast_cold and code 15 lags 88.06 / 88.81 degrees at slow_hot, so a part must lie 5.2 degrees beyond those curves, about nine times the phase sigma, before a code is missing.
+     - trim at fast_cold and slow_hot, crossings
+     - The seven crossings of ``doc/crossings.rst`` trimmed within the window with no miss.
+   * - T7
+     - The model ignored IREF, so a bench with another reference current would part the model from the transistors.
+     - low
+     - The model's gm scale follows the current into IREF relative to its operating point.
+     - model at every corner
+     - At the fixture's 10 uA the scale is 1, so the row figures are unchanged.
+   * - T8
+     - start, err and err_valid are not synchronised, nor is the release of rst_n.
+     - low
+     - Stated at the ports and in the datasheet: they come from the clk domain and the chip's reset synchroniser. RANGE, a pin, passes two flip-flops.
+     - reading
+     - Stated.
+
+Checked and found sound in the change: the direction of the successive approximation and its bit handling, the result equal to the code nearest 90 degrees on five curves in at most six measurements, ties to the lower code, no wrap at code 15, a saturated err, the reset values, the signs of the model's equations against the circuit's nodal equations, its code decoding, and the Python trim against the controller.

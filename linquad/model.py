@@ -68,20 +68,24 @@ def periphery():
             *body, ".ends model_periphery"]
 
 
+def transfer_lines(frequency):
+    """Control lines that write the transfer at f to {point} and over the pole fit's band to {sweep}."""
+    lines = []
+    for output, analysis in (("point", f"lin 1 {frequency:g} {frequency:g}"),
+                             ("sweep", f"dec {poles.SWEEP_POINTS_PER_DECADE} {frequency / poles.SWEEP_BELOW:g} "
+                                       f"{poles.SWEEP_ABOVE * frequency:g}")):
+        lines += [f"ac {analysis}", f"let hr = real({trim.TRANSFER})", f"let hi = imag({trim.TRANSFER})",
+                  f"wrdata {{{output}}} hr hi"]
+    return lines
+
+
 def chain(corner, range_, code):
     """Run the macro at code: operating point, the transfer at f, and a sweep for the pole fit."""
     frequency = trim.FREQUENCIES[range_]
     control = [
         "op",
         "wrdata {op} " + " ".join(LEVELS),
-        f"ac lin 1 {frequency:g} {frequency:g}",
-        f"let hr = real({trim.TRANSFER})",
-        f"let hi = imag({trim.TRANSFER})",
-        "wrdata {point} hr hi",
-        f"ac dec {poles.SWEEP_POINTS_PER_DECADE} {frequency / poles.SWEEP_BELOW:g} {poles.SWEEP_ABOVE * frequency:g}",
-        f"let hr = real({trim.TRANSFER})",
-        f"let hi = imag({trim.TRANSFER})",
-        "wrdata {sweep} hr hi",
+        *transfer_lines(frequency),
     ]
     params = {"range": range_, "f_sig": f"{frequency:g}", "code": code}
     paths = corner.simulate(f"chain{range_}_{code}", f"macro, range {range_}, code {code}", params, control,
@@ -253,14 +257,7 @@ def run_model(corner, card, range_, code, osdi):
     frequency = trim.FREQUENCIES[range_]
     control = [
         "op",
-        f"ac lin 1 {frequency:g} {frequency:g}",
-        f"let hr = real({trim.TRANSFER})",
-        f"let hi = imag({trim.TRANSFER})",
-        "wrdata {point} hr hi",
-        f"ac dec {poles.SWEEP_POINTS_PER_DECADE} {frequency / poles.SWEEP_BELOW:g} {poles.SWEEP_ABOVE * frequency:g}",
-        f"let hr = real({trim.TRANSFER})",
-        f"let hi = imag({trim.TRANSFER})",
-        "wrdata {sweep} hr hi",
+        *transfer_lines(frequency),
     ]
     params = {"range": range_, "f_sig": f"{frequency:g}", "code": code}
     paths = corner.simulate(f"model{range_}_{code}", f"model, range {range_}, code {code}", params, control,

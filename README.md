@@ -14,6 +14,8 @@ The core is a three-transistor NMOS current-mode MOS-C all-pass with the transfe
  RANGE, CODE[3:0] ──► drivers ──► range switch, DAC cell switches
 ```
 
+The datasheet for a platform team that drops the macro in is `doc/datasheet.md`.
+
 ## Results
 
 The core and the capacitor bank are drawn (`layout/linquad_core.py`), and every row is judged with both simulated from their C-only extraction. The bias, DAC, output and drivers are still schematics, with estimated wire loads between the blocks. Each figure below comes from `signoff run signoff/linquad.toml`, from the bench named in the first column. Phase is the lag of the load current behind the source current. Where two figures are given, they are the low range and the high range.
@@ -37,10 +39,15 @@ The core and the capacitor bank are drawn (`layout/linquad_core.py`), and every 
 | V(IIN) - Vdsat of the sink, mV (op) | ≥ 50 (project) | 175 | 271 | 86 | 163 | 193 |
 | MO and its cascode above Vdsat, codes 0 and 15, mV (op) | ≥ 0 (project) | 22 / 69 | 21 / 142 | 22 / 4.6 | 30 / 7.3 | 12.9 / 139 |
 | IOUT, lower of codes 0 and 15, V (op) | ≥ 0.3 (project) | 0.401 | 0.405 | 0.393 | 0.399 | 0.402 |
+| Settling after a RANGE edge, codes 0 and 15, µs (range_edge) | ≤ 10 (project) | 4.08 | 4.61 | 3.58 | 5.36 | 2.99 |
+| Model lag minus netlist lag at code 8, deg (model) | ≤ 2 | 0.77 / 0.74 | 0.69 / 0.98 | 0.82 / 0.53 | 0.86 / 0.61 | 0.69 / 0.81 |
+| Largest model error over all codes, deg (model) | ≤ 2 (project) | 1.11 / 0.90 | 1.15 / 1.19 | 1.08 / 0.66 | 1.22 / 0.77 | 0.96 / 0.98 |
 
 The phase sigma before trim at mid code, from 40 fixed-seed mismatch samples at the slow corner (mismatch bench), is 0.53 degree in the low range and 0.57 degree in the high range, against the specification's 1.5 degrees and its 1-degree stretch. Over the same samples the DC into the load at code 8 has a mean of 4.26 µA, a sigma of 0.78 µA and a largest value of 5.94 µA; the load row holds the nominal circuit at the trimmed code. The supply limit applies at the typical corner only, where code 7 (one step above the trim) would draw about 97 µA. The largest code step misses its stretch row at every corner, because near the trim point one code moves gm by about 7 %.
 
-A code trimmed at typ and 27 °C holds only near that temperature (drift bench): code 6 lags 76.7 / 77.0 degrees at -40 °C and 100.0 / 102.7 degrees at 85 °C. The stretch rows one_trim and one_trim_hot print this and gate nothing, and the controller must trim again at every start.
+A code trimmed at typ and 27 °C holds only near that temperature (drift bench): code 6 lags 76.7 / 77.0 degrees at -40 °C and 100.0 / 102.7 degrees at 85 °C, so one trim holds 90 ± 4 degrees from 8.8 to 42.3 °C in both ranges. The stretch rows one_trim and one_trim_hot print this and gate nothing, and the controller trims again at every start and every RANGE edge.
+
+The trim controller `rtl/linquad_trim.sv` passes its self-checking Icarus testbench and reset test with no failure (logic bench). Through the kit's stock OpenROAD flow at the slow and fast corners with a 5 % derate (flow bench), it has 351 cells (5,104 µm²), a worst setup slack of 77.7 ns, a worst hold slack of 0.135 ns and no routing or antenna violation. The Verilog-A model `model/linquad.va` takes its parameters from block simulations at each corner, and `make calibration` runs the whole power-up calibration on it with the controller in Icarus (`doc/calibration.rst`).
 
 The drawn cells pass the kit's DRC deck with no error and match their schematics in LVS (`signoff run signoff/linquad_core.toml`, SIGNOFF PASS). Their areas are 1,036.8 µm² for `linquad_core` (83.4 µm by 12.4 µm) and 91,012 µm² for `linquad_capbank` (455.7 µm by 199.7 µm), of which 44 MIM units of 35.9 µm by 35.9 µm make 56,700 µm². The project's own script measures two of the kit's rules on them: every N+ area outside a well lies within 15.1 µm of a substrate tie (LU.b, limit 20 µm), and the worst wide-metal spacing is 0.20 µm above its limit, with no violation of either. The core and bank alone, biased from the bench at the step nearest 90 degrees, lag 89.09 to 91.21 degrees at typ, slow and fast (core bench). The runs at the crossings of the specification's ranges are in `doc/crossings.rst`.
 
@@ -72,7 +79,7 @@ The drawn cells pass the kit's DRC deck with no error and match their schematics
 
 ## Getting started
 
-You need ngspice 45, Magic, Netgen and KLayout with its Python module, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with pip, and the `signoff` command, which is the project's sign-off tool. From a clone, the first command draws the core and the bank into `build/gds/`, the second runs the main job (the trim bench at the typical corner, printing code, phase, ripple, THD, gain, supply current and load DC for both ranges), and the third runs the tests: the unit tests of the measurement, pole-fit and kit-rule code, then `signoff run` on both configurations.
+You need ngspice 45, Magic, Netgen and KLayout with its Python module, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with pip, and the `signoff` command, which is the project's sign-off tool. From a clone, the first command draws the core and the bank into `build/gds/`, the second runs the main job (the trim bench at the typical corner, printing code, phase, ripple, THD, gain, supply current and load DC for both ranges), and the third runs the tests: the unit tests of the measurement, pole-fit, trim, drift, logic-driver, flow-report and kit-rule code, then compiles the model and runs `signoff run` on both configurations.
 
 ```
 make layout
@@ -80,11 +87,11 @@ make trim
 make test
 ```
 
-`make trim` and `make test` install the Python packages they import (numpy, pytest and klayout) first. CI runs `.ci/run`, which calls `make test`. `make layout-png` redraws the two pictures above, `make kit-rules` runs the kit-rule script alone, and `make crossings` runs the crossing table, which stays outside CI.
+You also need OpenVAF, Icarus Verilog, Yosys with read_slang, and OpenROAD-flow-scripts in `$FLOW_HOME` for the model, the controller's testbench and its flow. `make trim` and `make test` install the Python packages they import (numpy, pytest and klayout) first. CI runs `.ci/run`, which calls `make test`. `make layout-png` redraws the two pictures above, `make kit-rules` runs the kit-rule script alone, `make model` compiles the model, `make flow` takes the controller through the stock flow, and `make crossings` runs the crossing table. `make calibration` runs the power-up calibration on the model at every corner, and `make plots` draws the datasheet's curves from the last `signoff run`. The last three stay outside CI.
 
 ## Sign-off
 
-`signoff` judges every row of the specification, which is kept in the locked `signoff/linquad.limits.toml` and included by `signoff/linquad.toml`. Only a run whose last line reads SIGNOFF PASS is signed off. While parts are still missing, the run ends with SIGNOFF OPEN, and everything not met or not built stands in `signoff/pending`, which CI prints. `signoff/linquad_core.toml` holds the two drawn cells, with DRC, LVS, extraction, the kit-rule rows and one row on the core and bank alone.
+`signoff` judges every row of the specification, which is kept in the locked `signoff/linquad.limits.toml` and included by `signoff/linquad.toml`. Only a run whose last line reads SIGNOFF PASS is signed off. A run whose only failures stand in `signoff/pending`, which CI prints, ends with SIGNOFF OPEN. `signoff/linquad_core.toml` holds the two drawn cells, with DRC, LVS, extraction, the kit-rule rows and one row on the core and bank alone.
 
 The benches are:
 
@@ -97,12 +104,16 @@ The benches are:
 | op | `benches/op.spice` | sink_headroom_mv, iout_v, mo_headroom_mv, cascode_headroom_mv at codes 0 and 15 |
 | switch | `benches/switch.spice` | ron_ohm, tie_ohm |
 | poles | `linquad/poles.py` | second_pole_ratio, source_pole_ratio per range |
-| drift | `linquad/drift.py` | lag_cold_deg, lag_hot_deg per range, code trimmed at typ and 27 °C |
+| drift | `linquad/drift.py` | lag_cold_deg, lag_hot_deg, window_low_c, window_high_c per range, code trimmed at typ and 27 °C |
+| range_edge | `benches/range_edge.spice` | range_settle_us after each RANGE edge, codes 0 and 15 |
+| model | `linquad/model.py` | phase_error_deg (model against netlist at code 8), the lag, gain and main pole of both, code_error_deg over all codes |
+| logic | `linquad/logic.py` | failures of the controller's testbench and reset test (Icarus, no corner) |
+| flow | `flow/harden.py` | setup_slack_ns, hold_slack_ns, violations of the controller through the stock flow (no corner) |
 | core | `benches/core_trim.spice` | phase_lag_deg of the drawn core and bank alone (analog configuration) |
 | kit_rules | `layout/kit_rules.py` | lu_b_worst_um, lu_b_violations, wide_space_worst_margin_um, wide_space_violations |
 
-The trim bench runs the trim procedure of the chip's power-up calibration: it simulates the AC phase at f for every code with the real source and load, takes the code nearest 90 degrees (never past 0 or 15), sweeps the magnitude from f/5 to 3f at that code, and runs a whole-chain transient with a supply ramp and a 1 µA peak input. The phase, THD and mean load current of the transient are measured by `linquad/measure.py` over ten whole cycles. The poles bench fits the chain's transfer from f/20 to 200 f with partial fractions and reports the next pole above the main one; a pole within 10 % of a left-half-plane zero counts as a doublet.
+The trim bench runs the trim procedure of the chip's power-up calibration (`linquad/calibrate.py`): it simulates the AC phase at f for every code with the real source and load, and picks the code as the controller does, by a successive approximation on the sign of the error followed by the better of the two codes around 90 degrees (never past 0 or 15). It then sweeps the magnitude from f/5 to 3f at that code, and runs a whole-chain transient with a supply ramp and a 1 µA peak input. The phase, THD and mean load current of the transient are measured by `linquad/measure.py` over ten whole cycles. The poles bench fits the chain's transfer from f/20 to 200 f with partial fractions and reports the next pole above the main one; a pole within 10 % of a left-half-plane zero counts as a doublet.
 
-## Not built yet
+## Open items
 
-The Verilog-A model and its bench, the Python trim procedure, the trim controller with its bench and flow, the planted circuit fault that moves a figure of the model, the planted logic fault and the datasheet are not built yet. Each is listed in `signoff/pending`, together with the rows that have no bench yet. The design review and its results are in `doc/design_review.rst`, and each design failure met on the way is a short note in `doc/notes/`.
+Every part of the specification is built. `signoff/pending` lists what is not met, which CI prints. The stretch rows that miss (the 3-degree code step and the one-trim temperature window) are printed by every run and gate nothing. The design review and its results are in `doc/design_review.rst`, and each design failure met on the way is a short note in `doc/notes/`.
