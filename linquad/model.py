@@ -17,14 +17,18 @@ from .trim import ROOT, TrimError
 MID_CODE = 8
 BANK = ("cpq", "cp", "cq")
 CARD_CODES = (0, MID_CODE, 15)
+DAC_BASE = 7
+
+# exponents of the code scaling, each taken from the parameters named beside it
+SCALING = (("alpha_gm", ("gm1", "gm2", "gm3")), ("alpha_source", ("gsource",)),
+           ("beta_p", ("cp",)), ("beta_q", ("cq",)), ("beta_r", ("cr",)))
 SOURCE = ROOT / "model/linquad.va"
 TOP = ROOT / "spice/linquad.spice"
 
-# held nodes of the block decks, and the node of the macro each one copies
-HELD = {"p": "iin", "q": "xdut.xchain.q", "r": "xdut.xchain.r", "out": "iout"}
+# held nodes of the block decks, and the sources that excite them in turn
+HELD = ("p", "q", "r", "out")
 EXCITED = ("p", "q", "r", "out", "vdd", "ref")
-LEVELS = ["v(iin)", "v(xdut.xchain.q)", "v(xdut.xchain.r)", "v(iout)", "v(iref)",
-          "v(code0)", "v(code1)", "v(code2)", "v(code3)"]
+LEVELS = ["v(iin)", "v(xdut.xchain.q)", "v(xdut.xchain.r)", "v(iout)", "v(iref)"]
 
 
 class ModelError(RuntimeError):
@@ -68,40 +72,50 @@ def periphery():
             *body, ".ends model_periphery"]
 
 
-def transfer_lines(frequency):
-    """Control lines that write the transfer at f to {point} and over the pole fit's band to {sweep}."""
+def transfer_lines(frequency, output="point", sweep=False):
+    """Control lines that write the transfer at f to {output}, and over the pole fit's band to {sweep}."""
+    analyses = [(output, f"lin 1 {frequency:g} {frequency:g}")]
+    if sweep:
+        analyses.append(("sweep", f"dec {poles.SWEEP_POINTS_PER_DECADE} {frequency / poles.SWEEP_BELOW:g} "
+                                  f"{poles.SWEEP_ABOVE * frequency:g}"))
     lines = []
-    for output, analysis in (("point", f"lin 1 {frequency:g} {frequency:g}"),
-                             ("sweep", f"dec {poles.SWEEP_POINTS_PER_DECADE} {frequency / poles.SWEEP_BELOW:g} "
-                                       f"{poles.SWEEP_ABOVE * frequency:g}")):
+    for name, analysis in analyses:
         lines += [f"ac {analysis}", f"let hr = real({trim.TRANSFER})", f"let hi = imag({trim.TRANSFER})",
-                  f"wrdata {{{output}}} hr hi"]
+                  f"wrdata {{{name}}} hr hi"]
     return lines
 
 
+def check_code(path, code, vdd):
+    """Raise ModelError unless the CODE pins in a wrdata file of v(code0) to v(code3) carry code."""
+    _, *bits = measure.read_wrdata(path, 4)
+    carried = sum(2**bit for bit, volts in enumerate(bits) if volts[0] > vdd / 2)
+    if carried != code:
+        raise ModelError(f"{path.name}: the CODE pins carry code {carried}, not {code}")
+
+
+def read_point(path):
+    _, real, imaginary = measure.read_wrdata(path, 2)
+    return complex(real[0], imaginary[0])
+
+
 def chain(corner, range_, code):
-    """Run the macro at code: operating point, the transfer at f, and a sweep for the pole fit."""
+    """Run the macro at code: its operating point, and at mid code the transfer at f and over the fit's band."""
     frequency = trim.FREQUENCIES[range_]
-    control = [
-        "op",
-        "wrdata {op} " + " ".join(LEVELS),
-        *transfer_lines(frequency),
-    ]
+    mid = code == MID_CODE
+    control = ["op", "wrdata {op} " + " ".join(LEVELS), "wrdata {pins} v(code0) v(code1) v(code2) v(code3)"]
+    control += transfer_lines(frequency, sweep=True) if mid else []
     params = {"range": range_, "f_sig": f"{frequency:g}", "code": code}
     paths = corner.simulate(f"chain{range_}_{code}", f"macro, range {range_}, code {code}", params, control,
-                            ["op", "point", "sweep"])
+                            ["op", "pins", *(["point", "sweep"] if mid else [])])
+    check_code(paths["pins"], code, corner.vdd)
     _, *columns = measure.read_wrdata(paths["op"], len(LEVELS))
-    values = [column[0] for column in columns]
-    carried = sum(2**bit for bit, volts in enumerate(values[5:]) if volts > corner.vdd / 2)
-    if carried != code:
-        raise ModelError(f"the CODE pins carry code {carried}, not {code}")
-    levels = dict(zip(("p", "q", "r", "out", "ref"), values[:5]))
-    _, real, imaginary = measure.read_wrdata(paths["point"], 2)
-    frequencies, transfer = poles.read_sweep(paths["sweep"])
-    return levels, complex(real[0], imaginary[0]), frequencies, transfer
+    levels = dict(zip(("p", "q", "r", "out", "ref"), (column[0] for column in columns)))
+    if not mid:
+        return levels, None
+    return levels, (read_point(paths["point"]), *poles.read_sweep(paths["sweep"]))
 
 
-def block_circuit(corner, range_, code, levels):
+def block_circuit(corner, range_, code):
     """Return the lines of the three block circuits, each with its own held nodes."""
     bits = [(code >> bit) & 1 for bit in range(4)]
     vdd = corner.vdd
@@ -155,7 +169,7 @@ def blocks(corner, range_, code, levels):
     params = {"vp0": f"{levels['p']:.9g}", "vq0": f"{levels['q']:.9g}", "vr0": f"{levels['r']:.9g}",
               "vout0": f"{levels['out']:.9g}", **{f"a{name}": 0 for name in EXCITED}}
     paths = corner.simulate(f"blocks{range_}_{code}", f"blocks, range {range_}, code {code}", params, control,
-                            ["dc", *EXCITED], circuit=block_circuit(corner, range_, code, levels))
+                            ["dc", *EXCITED], circuit=block_circuit(corner, range_, code))
 
     _, *dc = measure.read_wrdata(paths["dc"], len(HOLDS) + 1)
     dc = {hold: column[0] for hold, column in zip(HOLDS + ["ref"], dc)}
@@ -199,7 +213,7 @@ def parameters(range_, levels, admittance, dc):
     bank_q = (y("vbq", "q") + y("vbq", "p")).imag / omega
 
     # rest of the chain: sink at P, source at Q, mirror at R, output
-    rest = {hold: sum(y(f"vx{hold}", node) for node in HELD) for hold in HELD}
+    rest = {node: sum(y(f"vx{node}", other) for other in HELD) for node in HELD}
     gsink = y("vxp", "p").real
     gsource = y("vxq", "q").real
     gmirror = y("vxr", "r").real
@@ -224,7 +238,6 @@ def parameters(range_, levels, admittance, dc):
     }
     checks = {
         "bank_loss_s": y("vbp", "p").real,
-        "bank_cross_s": -y("vbp", "q").real,
         "rest_pq_s": abs(y("vxp", "q")),
         "dc_p_a": dc["vkp"] + dc["vbp"] + dc["vxp"],
         "dc_q_a": dc["vkq"] + dc["vbq"] + dc["vxq"],
@@ -233,12 +246,15 @@ def parameters(range_, levels, admittance, dc):
     return values, checks
 
 
-def model_circuit(osdi_params):
+def card_line(card):
+    return ".model linquad_model linquad " + " ".join(f"{name}={value:.9g}" for name, value in card.items())
+
+
+def model_circuit(card):
     """Return the lines that put the model in the macro's fixture, named as the macro is."""
-    card = " ".join(f"{name}={value:.9g}" for name, value in osdi_params.items())
     return [
         f'.include "{ROOT / "benches/sources.spice"}"',
-        f".model linquad_model linquad {card}",
+        card_line(card),
         "ndut vdd vss iin iout iref range code0 code1 code2 code3 linquad_model",
     ]
 
@@ -252,36 +268,30 @@ def model_params(by_range, range_):
     return card
 
 
-def run_model(corner, card, range_, code, osdi):
-    """Run the model in the macro's fixture: the transfer at f and a sweep for the pole fit."""
+def run_model(corner, card, range_):
+    """Run the model in the macro's fixture at mid code: the transfer at f and over the pole fit's band."""
     frequency = trim.FREQUENCIES[range_]
-    control = [
-        "op",
-        *transfer_lines(frequency),
-    ]
-    params = {"range": range_, "f_sig": f"{frequency:g}", "code": code}
-    paths = corner.simulate(f"model{range_}_{code}", f"model, range {range_}, code {code}", params, control,
+    control = ["op", *transfer_lines(frequency, sweep=True)]
+    params = {"range": range_, "f_sig": f"{frequency:g}", "code": MID_CODE}
+    paths = corner.simulate(f"model{range_}", f"model, range {range_}, code {MID_CODE}", params, control,
                             ["point", "sweep"], circuit=model_circuit(card))
-    _, real, imaginary = measure.read_wrdata(paths["point"], 2)
-    frequencies, transfer = poles.read_sweep(paths["sweep"])
-    return complex(real[0], imaginary[0]), frequencies, transfer
+    return (read_point(paths["point"]), *poles.read_sweep(paths["sweep"]))
 
 
-def model_codes(corner, card, range_, osdi):
-    """Run the model at every code and return its transfer at f by code."""
+def model_codes(corner, card, range_):
+    """Run the model at every code and return its transfer at f by code, with the CODE pins checked."""
     frequency = trim.FREQUENCIES[range_]
     control = []
     for code in trim.CODES:
-        control += [f"alterparam code={code}", "reset", f"ac lin 1 {frequency:g} {frequency:g}",
-                    f"let hr = real({trim.TRANSFER})", f"let hi = imag({trim.TRANSFER})", f"wrdata {{ac{code}}} hr hi"]
+        control += [f"alterparam code={code}", "reset", "op", f"wrdata {{pins{code}}} v(code0) v(code1) v(code2) v(code3)",
+                    *transfer_lines(frequency, f"ac{code}")]
     params = {"range": range_, "f_sig": f"{frequency:g}", "code": 0}
+    outputs = [f"{kind}{code}" for code in trim.CODES for kind in ("pins", "ac")]
     paths = corner.simulate(f"model{range_}_codes", f"model, range {range_}, every code", params, control,
-                            [f"ac{code}" for code in trim.CODES], circuit=model_circuit(card))
-    points = []
+                            outputs, circuit=model_circuit(card))
     for code in trim.CODES:
-        _, real, imaginary = measure.read_wrdata(paths[f"ac{code}"], 2)
-        points.append(complex(real[0], imaginary[0]))
-    return np.array(points)
+        check_code(paths[f"pins{code}"], code, corner.vdd)
+    return np.array([read_point(paths[f"ac{code}"]) for code in trim.CODES])
 
 
 def first_order(values, range_):
@@ -303,11 +313,11 @@ def main_pole(frequencies, transfer, frequency):
 
 
 def characterise(corner, code):
-    """Run the macro and the blocks at code in both ranges, and return levels, parameters and the macro's curves."""
+    """Run the macro and the blocks at code in both ranges, and return the parameters and the macro's curves."""
     results = {}
     for range_, frequency in trim.FREQUENCIES.items():
         progress(f"corner {corner.name}, range {range_}, macro at code {code}, {frequency / 1e3:g} kHz")
-        levels, point, frequencies, transfer = chain(corner, range_, code)
+        levels, curves = chain(corner, range_, code)
         progress(f"range {range_} levels: P {levels['p']:.4f} V, Q {levels['q']:.4f} V, R {levels['r']:.4f} V, "
                  f"IOUT {levels['out']:.4f} V, IREF {levels['ref']:.4f} V")
 
@@ -326,44 +336,38 @@ def characterise(corner, code):
                  f"{1e6 * checks['bank_loss_s']:.3f} uS, rest P-Q coupling {1e6 * checks['rest_pq_s']:.3f} uS, "
                  f"DC sums at P {1e9 * checks['dc_p_a']:.2f} nA, Q {1e9 * checks['dc_q_a']:.2f} nA, "
                  f"R {1e9 * checks['dc_r_a']:.2f} nA")
-        results[range_] = (levels, values, point, frequencies, transfer)
+        results[range_] = (values, curves)
     return results
 
 
 def scaled_cards(by_code):
     """Return the card of each range at mid code, with exponents of the code scaling below and above it."""
-    current = {code: np.log((7 + code) / (7 + MID_CODE)) for code in CARD_CODES}
+    current = {code: np.log((DAC_BASE + code) / (DAC_BASE + MID_CODE)) for code in CARD_CODES}
     cards = {}
     for range_ in trim.FREQUENCIES:
         card = model_params(by_code[MID_CODE], range_)
-        for exponent, names in (("alpha_gm", ("gm1", "gm2", "gm3")), ("alpha_source", ("gsource",))):
+        for exponent, names in SCALING:
             for side, end in (("low", CARD_CODES[0]), ("high", CARD_CODES[-1])):
                 slopes = [np.log(by_code[end][range_][name] / by_code[MID_CODE][range_][name]) / current[end]
                           for name in names]
                 card[f"{exponent}_{side}"] = float(np.mean(slopes))
-                progress(f"range {range_} {exponent}_{side} {np.mean(slopes):.3f} from "
-                         + ", ".join(f"{name} {slope:.3f}" for name, slope in zip(names, slopes)))
-        for exponent, name in (("beta_p", "cp"), ("beta_q", "cq"), ("beta_r", "cr")):
-            for side, end in (("low", CARD_CODES[0]), ("high", CARD_CODES[-1])):
-                card[f"{exponent}_{side}"] = float(
-                    np.log(by_code[end][range_][name] / by_code[MID_CODE][range_][name]) / current[end])
-            progress(f"range {range_} {exponent} {card[exponent + '_low']:.3f} below code 8, "
-                     f"{card[exponent + '_high']:.3f} above")
+            progress(f"range {range_} {exponent} {card[exponent + '_low']:.3f} below code {MID_CODE}, "
+                     f"{card[exponent + '_high']:.3f} above, from {', '.join(names)}")
         cards[range_] = card
     return cards
 
 
-def compare(corner, osdi):
-    """Compare the model with the macro at mid code in both ranges and print the figures, then at the end codes."""
+def compare(corner):
+    """Compare the model with the macro at mid code and at every code in both ranges, and print the figures."""
     results = {code: characterise(corner, code) for code in CARD_CODES}
-    by_code = {code: {range_: values for range_, (_, values, *_) in found.items()} for code, found in results.items()}
+    by_code = {code: {range_: values for range_, (values, _) in found.items()} for code, found in results.items()}
     cards = scaled_cards(by_code)
 
     # the row: mid code with the card taken there
-    for range_, (levels, values, netlist_point, frequencies, netlist_transfer) in results[MID_CODE].items():
+    for range_, (values, (netlist_point, frequencies, netlist_transfer)) in results[MID_CODE].items():
         frequency = trim.FREQUENCIES[range_]
         progress(f"range {range_}, model in the macro's fixture at code {MID_CODE}")
-        model_point, model_frequencies, model_transfer = run_model(corner, cards[range_], range_, MID_CODE, osdi)
+        model_point, model_frequencies, model_transfer = run_model(corner, cards[range_], range_)
 
         netlist_lag = lag_deg(netlist_point)
         model_lag = lag_deg(model_point)
@@ -380,11 +384,13 @@ def compare(corner, osdi):
         figure("model_pole_ratio", main_pole(model_frequencies, model_transfer, frequency))
 
     # every code through the code scaling, for the long runs that use the model
+    curves = {}
     for range_, frequency in trim.FREQUENCIES.items():
         progress(f"range {range_}, macro and model at every code")
         _, transfers = trim.search_codes(corner, range_, frequency)
         netlist_lags = measure.ac_lag_deg(transfers)
-        model_lags = measure.ac_lag_deg(model_codes(corner, cards[range_], range_, osdi))
+        model_lags = measure.ac_lag_deg(model_codes(corner, cards[range_], range_))
+        curves[range_] = [float(lag) for lag in model_lags]
         errors = model_lags - netlist_lags
         progress(f"range {range_} model minus netlist in deg by code 0 to 15: " + " ".join(f"{e:+.2f}" for e in errors))
         code, _ = calibrate.calibrate(lambda code: netlist_lags[code])
@@ -394,8 +400,8 @@ def compare(corner, osdi):
         figure("code_error_deg", float(np.max(np.abs(errors))))
 
     path = corner.folder / "cards.json"
-    path.write_text(json.dumps({"corner": corner.name, "cards": cards}, indent=1) + "\n")
-    progress(f"cards for the long runs written to {path}")
+    path.write_text(json.dumps({"corner": corner.name, "cards": cards, "lags": curves}, indent=1) + "\n")
+    progress(f"cards and the model's lag at every code, for the long runs, written to {path}")
 
 
 def lag_deg(point):
@@ -405,9 +411,8 @@ def lag_deg(point):
 def main():
     try:
         corner = trim.Corner()
-        osdi = compile_model(corner.folder)
-        ngspice.write_spiceinit(corner.folder, [osdi])
-        compare(corner, osdi)
+        ngspice.write_spiceinit(corner.folder, [compile_model(corner.folder)])
+        compare(corner)
     except (ModelError, TrimError, SimulationError, MeasurementError) as error:
         sys.exit(f"model: failed: {error}")
 

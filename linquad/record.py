@@ -13,10 +13,10 @@ from pathlib import Path
 
 import numpy as np
 
-from . import calibrate, measure, ngspice
-from .calibrate import CalibrationError
+from . import calibrate, ngspice
+from .calibrate import CalibrationError, checked
 from .measure import MeasurementError
-from .model import ModelError, compile_model
+from .model import ModelError, card_line, compile_model
 from .ngspice import SimulationError
 from .trim import FREQUENCIES, ROOT
 
@@ -118,7 +118,7 @@ def bench_cards(corner, folder):
 
 
 def read_cards(corner, folder):
-    """Return the model card of each range at corner, from the copy in folder."""
+    """Return the model card of each range at corner and the model's lag at every code, from the copy in folder."""
     path = folder / f"{corner}.json"
     if not path.is_file():
         raise RecordError(f"{path.relative_to(ROOT)} does not exist")
@@ -135,7 +135,14 @@ def read_cards(corner, folder):
             raise RecordError(f"{path.name} has no card for range {range_}")
         if not all(isinstance(value, (int, float)) and np.isfinite(value) for value in card.values()):
             raise RecordError(f"{path.name}: the card of range {range_} holds a value that is not a finite number")
-        cards[range_] = card
+        lags = content.get("lags", {}).get(str(range_))
+        if not isinstance(lags, list) or len(lags) != 16:
+            raise RecordError(f"{path.name} has no lag at every code for range {range_}")
+        try:
+            lags = [checked(code, lag) for code, lag in enumerate(lags)]
+        except CalibrationError as error:
+            raise RecordError(f"{path.name}, range {range_}: {error}") from None
+        cards[range_] = card, lags
     return cards
 
 
@@ -157,10 +164,6 @@ def write_spiceinit(folder, osdi):
     """Write the start-up file of a run folder, with only the model's OSDI file."""
     lines = ["set num_threads=1", "set ng_nomodcheck", f"osdi '{osdi.resolve()}'"]
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
-
-
-def card_line(card):
-    return ".model linquad_model linquad " + " ".join(f"{name}={value:.9g}" for name, value in card.items())
 
 
 def stop_time(range_, settle_cycles, switch_at):
@@ -198,51 +201,6 @@ def calibration_deck(title, range_, vdd, card, vvp, settle_cycles, switch_at):
         ".end",
     ]
     return "\n".join(lines) + "\n"
-
-
-def curve_deck(corner, range_, vdd, card):
-    frequency = FREQUENCIES[range_]
-    control = ["set numdgt=15"]
-    for code in range(16):
-        control += [
-            f"alterparam code={code}",
-            "reset",
-            "op",
-            f"wrdata op{code}.txt v(code0) v(code1) v(code2) v(code3)",
-            f"ac lin 1 {frequency:g} {frequency:g}",
-            "let hr = real(i(vload)/i(vsrc))",
-            "let hi = imag(i(vload)/i(vsrc))",
-            f"wrdata ac{code}.txt hr hi",
-        ]
-    lines = [
-        f"* linquad model lag at every code, corner {corner}, range {range_}",
-        f'.include "{SOURCES}"',
-        f".param vdd={vdd:g} range={range_} code=0 f_sig={frequency:g}",
-        card_line(card),
-        "ndut vdd vss iin iout iref range code0 code1 code2 code3 linquad_model",
-        ".control",
-        *control,
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
-
-
-def lag_curve(folder, corner, range_, vdd, card):
-    """Return the model's AC lag at f for codes 0 to 15."""
-    for code in range(16):
-        for kind in ("op", "ac"):
-            (folder / f"{kind}{code}.txt").unlink(missing_ok=True)
-    ngspice.run(curve_deck(corner, range_, vdd, card), folder, "curve")
-    lags = []
-    for code in range(16):
-        _, *bits = measure.read_wrdata(folder / f"op{code}.txt", 4)
-        carried = sum(2**bit for bit, volts in enumerate(bits) if volts[0] > vdd / 2)
-        if carried != code:
-            raise RecordError(f"curve run: the CODE pins carry code {carried}, not {code}")
-        _, real, imaginary = measure.read_wrdata(folder / f"ac{code}.txt", 2)
-        lags.append(measure.ac_lag_deg(complex(real[0], imaginary[0])))
-    return lags
 
 
 def read_events(log):
@@ -314,7 +272,7 @@ def search(events, finals, vdd):
             "edges": [edge for edge in edges if starts[0][0] < edge < done_time]}
 
 
-def run_one(corner, range_, vdd, card, vvp, osdi, settle_cycles, limits, switch_at=None):
+def run_one(corner, range_, vdd, card, lags, vvp, osdi, settle_cycles, limits, switch_at=None):
     name = f"{corner}_{range_}" if switch_at is None else f"{corner}_switch"
     folder = BUILD / name
     folder.mkdir(parents=True, exist_ok=True)
@@ -351,8 +309,7 @@ def run_one(corner, range_, vdd, card, vvp, osdi, settle_cycles, limits, switch_
     progress(f"{name}: codes {codes}, final {final_code}, done after {result['time_us']:.2f} us, "
              f"bench {result['bench_s']:.1f} s")
 
-    # run the model at every code, then the procedure on that curve
-    lags = lag_curve(folder, corner, range_, vdd, card)
+    # the procedure on the model's own curve, from the model bench
     python_code, python_measured = calibrate.calibrate(lambda code: lags[code])
     if not result["readings"]:
         raise RecordError("no measurement was answered in the final range")
@@ -436,7 +393,7 @@ def write_record(results, reused, settle_cycles, limits, path):
         "",
         "A run passes when done is asserted exactly once with the CODE pins on the reported code, "
         "the final code equals the code that ``linquad/calibrate.py`` picks from the model's AC lag at all "
-        f"16 codes, and the model's lag at the final code lies within the phase row ({limits[0]:g} to "
+        f"16 codes (from the same model bench run), and the model's lag at the final code lies within the phase row ({limits[0]:g} to "
         f"{limits[1]:g} degrees).",
         "",
         "Results",
@@ -541,7 +498,7 @@ def main():
             runs.append((1, switch_vvp, SWITCH_SETTLE_CYCLES, SWITCH_AT_S))
         for range_, program, settle, switch_at in runs:
             try:
-                results.append(run_one(corner, range_, supplies[corner], cards[range_], program, osdi, settle,
+                results.append(run_one(corner, range_, supplies[corner], *cards[range_], program, osdi, settle,
                                        limits, switch_at))
             except (RecordError, SimulationError, MeasurementError, CalibrationError, OSError) as error:
                 result = {"corner": corner, "range": range_, "switch": switch_at is not None,
