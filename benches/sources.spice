@@ -22,10 +22,11 @@ rload iout nload 2k
 cload iout nload 1p
 vload nload 0 dc 0.4
 
-* reference current into IREF, from its own source
-iref 0 iref dc 10u pwl(0 0 {t_ramp} 10u)
-rref iref 0 10meg
-cref iref 0 1p
+* reference current into IREF, from its own source, sensed by viref
+iref 0 niref dc 10u pwl(0 0 {t_ramp} 10u)
+rref niref 0 10meg
+cref niref 0 1p
+viref niref iref dc 0
 
 * digital inputs: 1 kOhm drivers that rise with the supply
 * RANGE flips at t_edge, which lies beyond every run unless a deck sets it

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Trim controller through the stock flow."""
 
+import math
 import os
 import re
 import shutil
@@ -101,15 +102,68 @@ def count_route_log_drc(log):
     return int(found[-1])
 
 
-def count_antennas(log, report):
-    # Read the final check_antennas summary, which wrote the report too
-    need(report)
+def count_antenna_log(log):
+    # Read the final check_antennas summary
     text = need(log).read_text(errors="replace")
     nets = re.findall(r"ANT-0002\]\s+Found (\d+) net violations", text)
     pins = re.findall(r"ANT-0001\]\s+Found (\d+) pin violations", text)
     if not nets or not pins:
         raise FlowError(f"no antenna summary in {log.name}")
     return int(nets[-1]), int(pins[-1])
+
+
+ANTENNA_LINE = re.compile(
+    r"Net: (?P<net>\S+)"
+    r"|  Pin: +(?P<pin>\S+) \(\S+\)"
+    r"|    Layer: \S+"
+    r"|      (Partial|Cumulative) area ratio: +\d+\.\d+"
+    r"|      Required ratio: +\d+\.\d+ \((Gate|Side|Cumulative|Cumulative side) area\)(?P<violated> \(VIOLATED\))?"
+)
+
+
+def count_antenna_report(report):
+    # Count the nets and pins with a violated ratio in the check_antennas report
+    nets, pins = set(), set()
+    net = pin = None
+    for line in need(report).read_text(errors="replace").splitlines():
+        if not line.strip():
+            continue
+        found = ANTENNA_LINE.fullmatch(line.rstrip())
+        if found is None:
+            raise FlowError(f"unparsed line in {report.name}: {line.strip()}")
+        if found["net"]:
+            net, pin = found["net"], None
+        elif net is None:
+            raise FlowError(f"{report.name}: line before the first net: {line.strip()}")
+        elif found["pin"]:
+            pin = (net, found["pin"])
+        elif pin is None:
+            raise FlowError(f"{report.name}: line before the first pin of {net}: {line.strip()}")
+        elif found["violated"]:
+            nets.add(net)
+            pins.add(pin)
+    return len(nets), len(pins)
+
+
+def count_antennas(log, report):
+    # Take the nets from the report, checked against the summary of the same check
+    counted = count_antenna_report(report)
+    logged = count_antenna_log(log)
+    if counted != logged:
+        raise FlowError(f"{report.name} holds {counted[0]} nets and {counted[1]} pins with antenna violations, "
+                        f"the summary in {log.name} {logged[0]} and {logged[1]}")
+    return counted
+
+
+def count_violations(reports, logs):
+    """Return the detailed router's DRC markers plus the nets with antenna violations."""
+    route_markers = count_route_drc(reports / "5_route_drc.rpt")
+    route_total = count_route_log_drc(logs / "5_2_route.log")
+    if route_markers != route_total:
+        raise FlowError(f"5_route_drc.rpt holds {route_markers} markers, the router's log {route_total}")
+    antenna_nets, antenna_pins = count_antennas(logs / "5_2_route.log", reports / "drt_antennas.log")
+    say(f"detailed route DRC {route_total}, antenna nets {antenna_nets}, antenna pins {antenna_pins}")
+    return route_total + antenna_nets
 
 
 def check_constraints(report):
@@ -166,10 +220,23 @@ def parse_number(word, line):
         value = float(word)
     except ValueError:
         raise FlowError(f"unparsed number in: {line}") from None
+    if math.isnan(value):
+        raise FlowError(f"no number in: {line}")
     # OpenSTA reports an untimed corner as a huge slack
     if abs(value) > 1e6:
         raise FlowError(f"no timed path: {line}")
     return value
+
+
+def worst_slacks(slacks):
+    """Return the worst setup and hold slack over the corners."""
+    worst = {}
+    for check in ("setup", "hold"):
+        values = [slacks.get((check, corner)) for corner in CORNERS]
+        if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
+            raise FlowError(f"{check} slack by corner {', '.join(CORNERS)} is {values}")
+        worst[check] = min(values)
+    return worst
 
 
 def main():
@@ -202,13 +269,8 @@ def main():
     say(f"whole flow took {time.monotonic() - start:.0f} s")
 
     # Count routing and antenna violations
-    reports, logs = dirs["reports"], dirs["logs"]
-    route_markers = count_route_drc(reports / "5_route_drc.rpt")
-    route_total = count_route_log_drc(logs / "5_2_route.log")
-    if route_markers != route_total:
-        raise FlowError(f"5_route_drc.rpt holds {route_markers} markers, the router's log {route_total}")
-    antenna_nets, antenna_pins = count_antennas(logs / "5_2_route.log", reports / "drt_antennas.log")
-    say(f"detailed route DRC {route_total}, antenna nets {antenna_nets}, antenna pins {antenna_pins}")
+    reports = dirs["reports"]
+    violations = count_violations(reports, dirs["logs"])
 
     # Time the routed block at both corners with the derate
     say("timing 6_final.odb at slow and fast ...")
@@ -217,9 +279,10 @@ def main():
     for (check, corner), value in sorted(slacks.items()):
         say(f"{check} slack at {corner}: {value:.3f} ns")
 
-    print(f"setup_slack_ns = {min(slacks['setup', c] for c in CORNERS):.4f}")
-    print(f"hold_slack_ns = {min(slacks['hold', c] for c in CORNERS):.4f}")
-    print(f"violations = {route_total + antenna_pins}")
+    worst = worst_slacks(slacks)
+    print(f"setup_slack_ns = {worst['setup']:.4f}")
+    print(f"hold_slack_ns = {worst['hold']:.4f}")
+    print(f"violations = {violations}")
     print(f"cell_count = {cells}")
     print(f"cell_area_um2 = {area:.1f}")
     say(f"reports in {reports}")

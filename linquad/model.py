@@ -1,6 +1,7 @@
 # linquad model bench
 
 import json
+import math
 import re
 import shutil
 import subprocess
@@ -170,7 +171,11 @@ def blocks(corner, range_, code, levels):
               "vout0": f"{levels['out']:.9g}", **{f"a{name}": 0 for name in EXCITED}}
     paths = corner.simulate(f"blocks{range_}_{code}", f"blocks, range {range_}, code {code}", params, control,
                             ["dc", *EXCITED], circuit=block_circuit(corner, range_, code))
+    return read_blocks(paths)
 
+
+def read_blocks(paths):
+    """Return the admittances and the DC of the held nodes from the wrdata files of a block run."""
     _, *dc = measure.read_wrdata(paths["dc"], len(HOLDS) + 1)
     dc = {hold: column[0] for hold, column in zip(HOLDS + ["ref"], dc)}
 
@@ -340,6 +345,14 @@ def characterise(corner, code):
     return results
 
 
+def positive(by_code, code, range_, name):
+    """Return a parameter of the block simulations, or raise ModelError unless it is finite and positive."""
+    value = float(by_code[code][range_][name])
+    if not math.isfinite(value) or value <= 0:
+        raise ModelError(f"{name} at code {code}, range {range_}, reads {value}, so its code scaling can't be fitted")
+    return value
+
+
 def scaled_cards(by_code):
     """Return the card of each range at mid code, with exponents of the code scaling below and above it."""
     current = {code: np.log((DAC_BASE + code) / (DAC_BASE + MID_CODE)) for code in CARD_CODES}
@@ -348,8 +361,8 @@ def scaled_cards(by_code):
         card = model_params(by_code[MID_CODE], range_)
         for exponent, names in SCALING:
             for side, end in (("low", CARD_CODES[0]), ("high", CARD_CODES[-1])):
-                slopes = [np.log(by_code[end][range_][name] / by_code[MID_CODE][range_][name]) / current[end]
-                          for name in names]
+                slopes = [np.log(positive(by_code, end, range_, name) / positive(by_code, MID_CODE, range_, name))
+                          / current[end] for name in names]
                 card[f"{exponent}_{side}"] = float(np.mean(slopes))
             progress(f"range {range_} {exponent} {card[exponent + '_low']:.3f} below code {MID_CODE}, "
                      f"{card[exponent + '_high']:.3f} above, from {', '.join(names)}")

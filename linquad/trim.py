@@ -163,19 +163,29 @@ def trimmed_code(corner, range_):
 
 
 def transient(corner, range_, frequency, code):
-    """Return time, source, load and supply currents, ending on whole cycles of frequency."""
+    """Return time, source, load, supply and IREF currents, ending on whole cycles of frequency."""
     period = 1 / frequency
     stop = START + (SETTLING_CYCLES + MEASURED_CYCLES) * period
     step = period / STEPS_PER_CYCLE
     control = [
-        "save i(vsrc) i(vload) i(vdd)",
+        "save i(vsrc) i(vload) i(vdd) i(viref)",
         f"tran {step:.6g} {stop:.9g} 0 {step:.6g}",
-        "wrdata {tran} i(vsrc) i(vload) i(vdd)",
+        "wrdata {tran} i(vsrc) i(vload) i(vdd) i(viref)",
     ]
     params = {"range": range_, "f_sig": f"{frequency:g}", "code": code, "i_peak": f"{PEAK_INPUT:g}",
               "t_ramp": f"{RAMP:g}", "t_start": f"{START:g}"}
     paths = corner.simulate(f"tran{range_}", f"transient, range {range_}, code {code}", params, control, ["tran"])
-    return measure.read_wrdata(paths["tran"], 3)
+    return measure.read_wrdata(paths["tran"], 4)
+
+
+def supply_ua(time, supply, frequency):
+    """Mean current drawn from VDD in uA, from i(vdd), which ngspice gives negative for a drawn current."""
+    return -1e6 * measure.average(time, supply, frequency, MEASURED_CYCLES)
+
+
+def total_supply_ua(time, supply, reference, frequency):
+    """Mean current drawn from VDD plus the current sunk into IREF (i(viref), positive into the pin), in uA."""
+    return supply_ua(time, supply, frequency) + 1e6 * measure.average(time, reference, frequency, MEASURED_CYCLES)
 
 
 def trim_range(corner, range_):
@@ -199,10 +209,11 @@ def trim_range(corner, range_):
     # run the whole chain in time
     progress(f"range {range_}, transient at code {code}, {MEASURED_CYCLES} cycles measured "
              f"after {SETTLING_CYCLES} settling")
-    time, source, load, supply = transient(corner, range_, frequency, code)
+    time, source, load, supply, reference = transient(corner, range_, frequency, code)
     figure("phase_lag_deg", measure.phase_lag_deg(time, source, load, frequency, MEASURED_CYCLES))
     figure("thd_pct", measure.thd_pct(time, load, frequency, MEASURED_CYCLES))
-    figure("idd_ua", -1e6 * measure.average(time, supply, frequency, MEASURED_CYCLES))
+    figure("idd_ua", supply_ua(time, supply, frequency))
+    figure("idd_total_ua", total_supply_ua(time, supply, reference, frequency))
     figure("load_dc_ua", 1e6 * measure.average(time, load, frequency, MEASURED_CYCLES))
 
     # report the core branch
