@@ -4,48 +4,68 @@ CONFIG := signoff/linquad.toml
 CORE_CONFIG := signoff/linquad_core.toml
 PYTHON ?= python3
 
-.PHONY: all deps trim test unit signoff corners clean
+TRIM_RUN := build/trim
+PLOTS_RUN := build/plots
+PLOTS_BENCHES := trim drift mismatch
 
+.PHONY: all help deps trim test unit signoff corners clean
+
+# unit tests, the model and both sign-off runs
 all: test
 
-# install the Python packages the benches and tests import
+# list the targets
+help:
+	@echo "make TARGET, where TARGET is one of:"
+	@awk '/^# / && !text { text = substr($$0, 3) } /^[a-z][a-z-]*:/ && text { sub(/:.*/, ""); printf "  %-12s %s\n", $$0, text } !/^# / { text = "" }' $(firstword $(MAKEFILE_LIST))
+
+# install the Python packages that the benches and tests import
 deps:
 	$(PYTHON) -m pip install --no-cache-dir --quiet numpy pytest klayout
 
-# trim bench at the typical corner, both ranges
+# trim bench at the typical corner, both ranges, showing its progress
+# Follow the bench's own log while signoff sim runs, because signoff prints only when the run ends.
+# The last run is removed first, so that tail never shows its log. The exit status is that of signoff sim.
 trim: deps layout
-	signoff sim $(CONFIG) trim --corner typ
+	@echo "signoff sim $(CONFIG) trim --corner typ --out $(TRIM_RUN)"
+	@rm -rf $(TRIM_RUN); summary=$$(mktemp); \
+	signoff sim $(CONFIG) trim --corner typ --out $(TRIM_RUN) > $$summary 2>&1 & sim=$$!; \
+	trap 'kill $$sim' INT TERM HUP; \
+	tail -n +1 -F --pid=$$sim $(TRIM_RUN)/spec/trim/typ/command.log 2>/dev/null; \
+	wait $$sim; status=$$?; \
+	cat $$summary; rm -f $$summary; exit $$status
 
 # unit tests, the model, the drawn cells, then the whole sign-off of both configurations
 test: unit model signoff
 
+# unit tests alone
 unit: deps
 	$(PYTHON) -m pytest -v tests
 
+# pending rows, then signoff run of both configurations
 signoff: layout
 	@echo "pending rows:"
 	@cat signoff/pending
 	signoff run $(CORE_CONFIG)
 	signoff run $(CONFIG)
 
-# compile the Verilog-A model for ngspice
 .PHONY: model
+
+# compile the Verilog-A model for ngspice
 model: build/model/linquad.osdi
 
 build/model/linquad.osdi: model/linquad.va
 	mkdir -p build/model
 	openvaf $< -o $@
 
-# one bench at every corner, while designing
+# trim bench at every corner, while designing
+# Leave out --corner, so that each row is judged at its own corners (the supply row at typ alone).
 corners: layout
-	for corner in typ slow fast slow_hot fast_cold; do \
-		signoff sim $(CONFIG) trim --corner $$corner || exit 1; \
-	done
+	signoff sim $(CONFIG) trim -j 2 --out build/corners
 
-# draw the core and the capacitor bank into build/gds
 .PHONY: layout layout-png
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
+# draw the core and the capacitor bank into build/gds
 layout:
 	$(KLAYOUT_PYTHON) layout/linquad_core.py
 
@@ -53,31 +73,39 @@ layout:
 layout-png: layout
 	$(KLAYOUT_PYTHON) layout/linquad_core.py --png
 
-# datasheet plots from the last signoff run of signoff/linquad.toml
 .PHONY: plots
-plots:
-	$(PYTHON) -m pip install --no-cache-dir --quiet matplotlib
-	$(PYTHON) doc/plots.py
 
+# datasheet curves, from their own run of the trim, drift and mismatch benches
+plots: deps layout
+	$(PYTHON) -m pip install --no-cache-dir --quiet matplotlib
+	@echo "plots: running the $(PLOTS_BENCHES) benches at their own corners into $(PLOTS_RUN), which takes several minutes"
+	signoff sim $(CONFIG) $(PLOTS_BENCHES) -j 2 --out $(PLOTS_RUN)
+	$(PYTHON) doc/plots.py $(PLOTS_RUN) --run "signoff sim $(CONFIG) $(PLOTS_BENCHES)"
+
+# remove build/
 clean:
 	rm -rf build
 
-# shortest benches at the crossings of the specification's ranges, outside CI
 .PHONY: crossings
+
+# shortest benches at the crossings of the specification's ranges, outside CI
 crossings:
 	$(PYTHON) -m linquad.crossings
 
-# LU.b and wide-metal spacing on the drawn core and bank
 .PHONY: kit-rules
+
+# LU.b and wide-metal spacing on the drawn core and bank
 kit-rules:
 	$(PYTHON) layout/kit_rules.py --check build/gds/linquad_core.gds build/gds/linquad_capbank.gds
 
-# trim controller through the stock OpenROAD flow, on two cores
 .PHONY: flow
+
+# trim controller through the stock OpenROAD flow, on two cores
 flow:
 	$(PYTHON) flow/harden.py
 
-# power-up calibration on the model at every corner, outside CI
 .PHONY: calibration
+
+# power-up calibration on the model at every corner, outside CI
 calibration: deps layout
 	$(PYTHON) -m linquad.record

@@ -1,12 +1,6 @@
 linquad range switch and tie switch on-resistance
 
-.param vdd=1.2
 .param range=0
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.include spice/linquad_capbank.spice
-.include spice/linquad_drivers.spice
 
 * supply
 vdd vdd 0 dc {vdd}

@@ -16,7 +16,15 @@ from capbank import draw_capbank  # noqa: E402
 
 OUTPUT = Path("build/gds")
 PICTURES = Path("doc")
-PICTURE_SIZES = {"linquad_core": (1600, 300), "linquad_capbank": (1200, 640)}
+PICTURE_SIZES = {"linquad_core": (1600, 300), "linquad_capbank": (1200, 960)}
+PICTURE_LAYERS = {"back": 1000, "label": 1001, "frame": 1002}
+PICTURE_COLOURS = {"back": 0x000000, "label": 0xffffff, "frame": 0xffffff}
+PICTURE_MARGIN = 20
+LABEL_PIXELS = 14
+GLYPH_HEIGHT = 0.7
+INSETS = {"linquad_capbank": 7}
+INSET_MARGIN = 1.5
+INSET_GAP = 25
 LIBRARY = "SG13_dev"
 LAYERS = {
     "Activ": 1, "GatPoly": 5, "Cont": 6, "Metal1": 8, "Metal2": 10, "Via1": 19, "Via2": 29, "Metal3": 30,
@@ -231,6 +239,41 @@ def draw():
         print(f"layout: wrote {path}, {box.width():.2f} x {box.height():.2f} um", flush=True)
 
 
+def ports(layout, cell):
+    """Return the labelled pins of cell as (net, pin box) pairs."""
+    found = []
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        if info.datatype != TEXT:
+            continue
+        pins = layout.layer(info.layer, PIN)
+        for shape in cell.shapes(index).each():
+            if not shape.is_text():
+                continue
+            position = shape.dtext.position()
+            boxes = [pin.dbox for pin in cell.shapes(pins).each() if pin.dbox.contains(position)]
+            if not boxes:
+                raise SystemExit(f"layout: the label {shape.text_string} of {cell.name} lies on no pin")
+            found.append((shape.text_string, min(boxes, key=lambda box: box.area())))
+    return found
+
+
+def label(cell, layers, text, height, x, middle, left=False):
+    """Draw text in polygons ending at x, or starting there if left, on a dark backing box."""
+    glyphs = db.TextGenerator.default_generator().text(text, cell.layout().dbu, height / GLYPH_HEIGHT)
+    box = glyphs.bbox()
+    dbu = cell.layout().dbu
+    glyphs.move(round(x / dbu) - (box.left if left else box.right), round(middle / dbu) - box.center().y)
+    margin = round(0.2 * height / dbu)
+    cell.shapes(layers["back"]).insert(glyphs.bbox().enlarged(margin, margin))
+    cell.shapes(layers["label"]).insert(glyphs)
+
+
+def frame(cell, layers, box, width):
+    outer = db.Region(box.to_itype(cell.layout().dbu))
+    cell.shapes(layers["frame"]).insert(outer - outer.sized(-round(width / cell.layout().dbu)))
+
+
 def pictures():
     import klayout.lay as lay
 
@@ -238,11 +281,54 @@ def pictures():
         gds = OUTPUT / f"{name}.gds"
         if not gds.is_file():
             raise SystemExit(f"layout: {gds} is missing, run make layout first")
+        layout = db.Layout()
+        layout.read(str(gds))
+        cell = layout.top_cell()
+        pins = ports(layout, cell)
+        picture = layout.create_cell("picture")
+        picture.insert(db.DCellInstArray(cell.cell_index(), db.DTrans()))
+        layers = {role: layout.layer(number, 0) for role, number in PICTURE_LAYERS.items()}
+        bounds = cell.dbbox()
+        scale = width / bounds.width()
+
+        # Enlarge the pin area of the bank into an inset below it, because its pins lie 1 um apart
+        # on a cell 450 um wide.
+        magnification = INSETS.get(name)
+        if magnification:
+            area = db.DBox()
+            for _, box in pins:
+                area += box
+            area = area.enlarged(INSET_MARGIN)
+            area = db.DBox(area.left - INSET_MARGIN, area.bottom, area.right, area.top)
+            place = db.DCplxTrans(magnification, 0, False,
+                                  bounds.center().x - magnification * area.center().x,
+                                  bounds.bottom - INSET_GAP - magnification * area.top)
+            picture.insert(db.DCellInstArray(layout.clip(cell.cell_index(), area), place))
+            frame(picture, layers, area, 1.5 / scale)
+            inset = place * area
+            frame(picture, layers, inset, 1.5 / scale)
+            label(picture, layers, f"pin area enlarged {magnification} times", LABEL_PIXELS / scale, inset.left,
+                  inset.top + LABEL_PIXELS / scale, left=True)
+            pins = [(net, place * box) for net, box in pins]
+
+        # label every pin on its left
+        text = LABEL_PIXELS / scale
+        for net, box in pins:
+            label(picture, layers, net, text, box.left - 0.3 * text, box.center().y)
+
         view = lay.LayoutView()
-        view.load_layout(str(gds))
+        view.show_layout(layout, False)
         view.load_layer_props(str(KLAYOUT_TECH / "tech/sg13g2.lyp"))
+        for role, number in PICTURE_LAYERS.items():
+            node = lay.LayerPropertiesNode()
+            node.source = f"{number}/0"
+            node.fill_color = node.frame_color = PICTURE_COLOURS[role]
+            node.dither_pattern = 0
+            view.insert_layer(view.end_layers(), node)
+        view.set_config("text-visible", "false")
+        view.select_cell(picture.cell_index(), 0)
         view.max_hier()
-        view.zoom_fit()
+        view.zoom_box(picture.dbbox().enlarged(PICTURE_MARGIN / scale))
         path = PICTURES / f"{name}.png"
         view.save_image(str(path), width, height)
         print(f"layout: wrote {path}", flush=True)

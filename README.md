@@ -1,6 +1,6 @@
 # linquad
 
-linquad is a programmable quadrature phase shifter macro for the synchronous demodulator of an inductive proximity sensor on IHP SG13G2. The excitation current enters IIN, and IOUT delivers a copy of it that lags by 90 degrees at 500 kHz (RANGE = 0) or 2 MHz (RANGE = 1). A 4-bit CODE trims the pole of the all-pass onto the excitation frequency at each corner, so the lag stays within 90 ± 4 degrees after trim from 1.08 to 1.32 V and -40 to 85 C.
+linquad is a programmable quadrature phase shifter macro for the synchronous demodulator of an inductive proximity sensor on IHP SG13G2. The excitation current enters IIN, and IOUT delivers a copy of it that lags by 90 degrees at 500 kHz (RANGE = 0) or 2 MHz (RANGE = 1). A 4-bit CODE trims the pole of the all-pass onto the excitation frequency at each corner, so the lag stays within 90 ± 4 degrees after trim from 1.08 to 1.32 V and -40 to 85 °C.
 
 The core is a three-transistor NMOS current-mode MOS-C all-pass with the transfer (1 - sC'/gm)/(1 + sC'/gm). M1 (gate Q, source P) and M2 (gate P, drain Q) form a flipped voltage follower with the capacitor bank C' between Q and P, and M3 copies V(Q) into the output mirror without touching any bias line, so gm3/gm stays fixed while CODE moves the pole. Every block is a hand-written SPICE subcircuit of sg13_lv devices and cap_cmim.
 
@@ -65,21 +65,15 @@ The drawn cells pass the kit's DRC deck with no error and match their schematics
 | IOUT | analog out | held near 0.4 V by the load | quadrature current into 2 kΩ and 1 pF at 0.4 V |
 | IREF | analog in | one NMOS VGS | 10 µA reference, sunk into the pin |
 | RANGE | digital in | CMOS | 0 selects 500 kHz, 1 selects 2 MHz |
-| CODE0 to CODE3 | digital in | CMOS | gm trim, I = 12 IDAC = about 1.64 µA × (7 + CODE) per branch at typ |
+| CODE0 to CODE3 | digital in | CMOS | gm trim, sets the branch current I = 12 IDAC |
 
 ## Key parameters
 
-| Parameter | Value |
-| --- | --- |
-| Branch current | I = 12 IDAC, IDAC = 10 µA / 78 × (7 + CODE), about 1.64 µA × (7 + CODE) at typ |
-| M1, M2, M3 | 24/2 µm (12 fingers), 16/2 µm (8 fingers), 6/2 µm (3 fingers) |
-| C' | 19.3 pF in the high range, 84.9 pF in the low range |
-| Output | split sink of 4 IDAC at R, MR with its own cascode, MO = 12 × MR, standing PMOS source of 17 IDAC at IOUT |
-| Range switch | NMOS 100/0.13 µm in ten fingers between the section's bottom plates and IIN |
+The device sizes, C', the branch current per code, the output stage and the range switch are given, with the runs that measured them, under Design parameters in the datasheet (`doc/datasheet.md`).
 
 ## Getting started
 
-You need ngspice 45, Magic, Netgen and KLayout with its Python module, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with pip, and the `signoff` command, which is the project's sign-off tool. From a clone, the first command draws the core and the bank into `build/gds/`, the second runs the main job (the trim bench at the typical corner, printing code, phase, ripple, THD, gain, supply current and load DC for both ranges), and the third runs the tests: the unit tests of the measurement, pole-fit, trim, drift, logic-driver, flow-report and kit-rule code, then compiles the model and runs `signoff run` on both configurations.
+You need ngspice 45, Magic, Netgen and KLayout with its Python module, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with pip, and the `signoff` command, which is the project's sign-off tool. From a clone, the first command draws the core and the bank into `build/gds/`, the second runs the main job (the trim bench at the typical corner, into `build/trim`, which shows the bench's progress as it runs and then prints code, phase, ripple, THD, gain, supply current and load DC for both ranges), and the third runs the tests: the unit tests of the measurement, pole-fit, trim, drift, logic-driver, flow-report and kit-rule code, then compiles the model and runs `signoff run` on both configurations.
 
 ```
 make layout
@@ -87,7 +81,7 @@ make trim
 make test
 ```
 
-You also need OpenVAF, Icarus Verilog, Yosys with read_slang, and OpenROAD-flow-scripts in `$FLOW_HOME` for the model, the controller's testbench and its flow. `make trim` and `make test` install the Python packages they import (numpy, pytest and klayout) first. CI runs `.ci/run`, which calls `make test`. `make layout-png` redraws the two pictures above, `make kit-rules` runs the kit-rule script alone, `make model` compiles the model, `make flow` takes the controller through the stock flow, and `make crossings` runs the crossing table. `make calibration` runs the power-up calibration on the model at every corner, and `make plots` draws the datasheet's curves from the last `signoff run`. The last three stay outside CI.
+You also need OpenVAF, Icarus Verilog, Yosys with read_slang, and OpenROAD-flow-scripts in `$FLOW_HOME` for the model, the controller's testbench and its flow. `make trim` and `make test` install the Python packages they import (numpy, pytest and klayout) first. CI runs `.ci/run`, which calls `make test`. `make layout-png` redraws the two pictures above, `make kit-rules` runs the kit-rule script alone, `make model` compiles the model, `make flow` takes the controller through the stock flow, and `make crossings` runs the crossing table. `make calibration` runs the power-up calibration on the model at every corner, and `make plots` runs the trim, drift and mismatch benches at their own corners into `build/plots` (several minutes) and draws the datasheet's curves from that run. The last three stay outside CI. `make help` lists every target.
 
 ## Sign-off
 

@@ -8,9 +8,24 @@ The macro needs a 10 µA reference sunk into IREF and a supply. Its own bias com
 
 IIN is the low-impedance node P of a current-mode MOS-C all-pass. M1 (gate Q, source P) and M2 (gate P, drain Q) form a flipped voltage follower with the capacitor C' between Q and P, so the voltage at Q follows the input current with the transfer (1 - sC'/gm)/(1 + sC'/gm). M3 copies V(Q) into an NMOS mirror whose output sinks from IOUT against a PMOS standing source. The output current is therefore the input current with a lag of 2 atan(ωC'/gm), which is 90 degrees at ω = gm/C'.
 
-RANGE switches C' between 19.7 pF (Cu alone) and 85.9 pF (Cu and the switched section). CODE sets the core current to about 1.64 µA × (7 + CODE) at the typical corner, which moves gm over a span of 3.1 in current. The largest step between neighbouring codes is 4.6 to 6.3 degrees, depending on the corner, so the trim lands within about half a step of 90 degrees.
+RANGE switches C' between Cu alone and Cu with the switched section, and CODE sets the core current, which moves gm over a span of 3.1 in current (see Design parameters). The largest step between neighbouring codes is 4.6 to 6.3 degrees, depending on the corner, so the trim lands within about half a step of 90 degrees.
 
 You trim the macro at power-up by pulsing `start` on `linquad_trim`. The controller sets a code, waits for the chain to settle, asks the demodulator for the phase error and steps through a successive approximation from code 8, then keeps the better of the two codes around 90 degrees. It trims again on every start and on every RANGE edge, because the two ranges can trim to neighbouring codes and one trim holds only over part of the temperature range (see Temperature).
+
+## Design parameters
+
+| Parameter | Value |
+| --- | --- |
+| M1, M2, M3 | 24/2 µm (12 fingers), 16/2 µm (8 fingers), 6/2 µm (3 fingers) |
+| C' at typ | 19.5 pF in the high range (Cu alone), 85.6 pF in the low range |
+| DAC | IDAC = 10 µA / 78 × (7 + CODE) |
+| Branch current at typ | I = 12 IDAC, measured 1.64 µA × (7 + CODE) |
+| Output | split sink of 4 IDAC at R, MR with its own cascode, MO = 12 × MR, standing PMOS source of 17 IDAC at IOUT |
+| Range switch | NMOS 100/0.13 µm in ten fingers between the section's bottom plates and IIN |
+
+C' is the capacitance between Q and P of the extracted bank at f. It is taken from the bank's admittances at code 8 that the model bench writes (`blocks0_8_*.txt` and `blocks1_8_*.txt` of `signoff sim signoff/linquad.toml model --corner typ`), with the model bench's own formula for its bank term. The C' that the model bench prints adds the core's own 0.2 to 0.3 pF between Q and P.
+
+The branch current per unit is the trim bench's ibranch_ua at typ, 21.31 µA at the trimmed code 6, divided by 7 + 6 (`signoff sim signoff/linquad.toml trim drift mismatch`). It lies 7 % above the nominal 12 × 10 µA / 78. Over codes 0 to 15 the same run gives 11.56 to 35.77 µA.
 
 ## Pins
 
@@ -30,7 +45,7 @@ The controller's ports are listed under Trim controller.
 
 Unless stated otherwise, the figures hold with the source and load given in the pin table, IREF = 10 µA, the trimmed code and a 1 µA peak input. The corners are typ (tt, 1.2 V, 27 °C), slow (ss, 1.08 V, -40 °C, passives wcs), fast (ff, 1.32 V, 85 °C, passives bcs), slow_hot (ss, 1.08 V, 85 °C, wcs) and fast_cold (ff, 1.32 V, -40 °C, bcs). Where a cell holds two figures, they are the low range and the high range.
 
-Every figure comes from `signoff run signoff/linquad.toml`, from the bench named in the last column. In that run the core and the capacitor bank are simulated from their C-only extraction, and the DAC, bias, output stage and drivers are schematics with estimated wire loads between the blocks. The model bench compares the Verilog-A model with that netlist.
+Every figure in the table comes from `signoff run signoff/linquad.toml`, from the bench named in the last column. In that run the core and the capacitor bank are simulated from their C-only extraction, and the DAC, bias, output stage and drivers are schematics with estimated wire loads between the blocks. The model bench compares the Verilog-A model with that netlist.
 
 | Parameter | Limit | typ | slow | fast | slow_hot | fast_cold | Bench |
 | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -67,7 +82,11 @@ The trim window is centred on the corners rather than on mid code, so fast_cold 
 
 ![Lag at f against code](lag_code.png)
 
+Lag at f against CODE at the five corners, from the code search of the trim bench (`signoff sim signoff/linquad.toml trim drift mismatch`).
+
 ![Magnitude and lag against frequency at the trimmed code](response.png)
+
+Magnitude and lag against frequency at the trimmed code and the five corners, from the AC sweep of the trim bench (`signoff sim signoff/linquad.toml trim drift mismatch`).
 
 ## DC current into the load
 
@@ -79,11 +98,15 @@ From 40 fixed-seed mismatch samples at the slow corner (1.08 V, -40 °C), at mid
 
 ![Lag over the mismatch samples](mismatch.png)
 
+Lag at f and code 8 over the 40 mismatch samples at the slow corner, from the mismatch bench (`signoff sim signoff/linquad.toml trim drift mismatch`).
+
 ## Temperature
 
 The pole gm/C' moves with temperature at a fixed code by 0.19 to 0.21 degree per °C. With the code trimmed at the typical corner and 27 °C (code 6 in both ranges), the lag reaches 76.7 / 77.0 degrees at -40 °C and 100.0 / 102.7 degrees at 85 °C (drift bench). One trim therefore holds 90 ± 4 degrees from 8.8 to 51.7 °C in the low range and from 4.0 to 42.3 °C in the high range, that is from 8.8 to 42.3 °C in both. You must trim again when the die temperature leaves that window, which the controller does on every start.
 
 ![Lag against temperature at a fixed code](drift.png)
+
+Lag at f against temperature at typ with the code trimmed at 27 °C, from the drift bench (`signoff sim signoff/linquad.toml trim drift mismatch`).
 
 ## Poles, stability and RANGE edges
 
@@ -116,7 +139,7 @@ start, err and err_valid must come from the clk domain. The demodulator must ans
 | RANGE_BLANK_CYCLES | 128 (12.8 µs) | answers are ignored after a RANGE edge |
 | ANSWER_TIMEOUT_CYCLES | 1000 (100 µs) | a request with no answer is given up and asked again |
 
-The controller acts only on the first answer to its own request, and never compares past code 15 or below code 0. A trim normally takes four to six measurements. On the model with a demodulator that averages 16 cycles of f, a trim took 325 µs in the low range and 174 µs in the high range (`doc/calibration.rst`). When a restart or the timeout abandons a request, the controller holds its next request until the owed answer has arrived and been discarded, or for one more timeout. An answer that comes more than about 220 µs after its request is therefore taken for the answer to the retry, which is why the demodulator's latency is bounded. A demodulator that never answers shows as busy staying high.
+The controller acts only on the first answer to its own request, and never compares past code 15 or below code 0. Each of the ten trims of the trim bench, at the five corners in both ranges, took six measurements (`signoff sim signoff/linquad.toml trim drift mismatch`). On the model with a demodulator that averages 16 cycles of f, a trim took 325 µs in the low range and 174 µs in the high range (`doc/calibration.rst`). When a restart or the timeout abandons a request, the controller holds its next request until the owed answer has arrived and been discarded, or for one more timeout. An answer that comes more than about 220 µs after its request is therefore taken for the answer to the retry, which is why the demodulator's latency is bounded. A demodulator that never answers shows as busy staying high.
 
 The controller's testbench (`benches/logic/`, Icarus) returns err late with the old value held until then, sends stray pulses, and covers all corner curves, err all positive and all negative, and a crossing at every code. It has 141 cases and reports no failure in the logic bench. Through the kit's stock OpenROAD flow (`flow/harden.py`) the controller has 351 cells and 5,104 µm² of cell area. At the slow and fast corners with a 5 % derate, its worst setup slack is 77.7 ns and its worst hold slack 0.135 ns, with no routing or antenna violation.
 
@@ -141,7 +164,11 @@ The analog part of the macro therefore takes about 0.103 mm², most of it the 44
 
 ![linquad_core](linquad_core.png)
 
+linquad_core as drawn by `make layout`, pictured by `make layout-png`.
+
 ![linquad_capbank](linquad_capbank.png)
+
+linquad_capbank as drawn by `make layout`, pictured by `make layout-png`, with its pin area enlarged seven times below it.
 
 ## Limitations
 
