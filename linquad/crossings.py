@@ -10,7 +10,7 @@ ROOT = Path(__file__).absolute().parent.parent
 CONFIG = "benches/crossings.toml"
 SIGNOFF_CONFIG = "signoff/linquad.toml"
 LIMITS = "signoff/linquad.limits.toml"
-BENCHES = ("trim", "op", "switch", "stability")
+BENCHES = ("trim", "supply", "op", "switch", "stability")
 OUTPUT = ROOT / "build/crossings"
 
 

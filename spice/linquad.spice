@@ -9,6 +9,7 @@ xbias VDD VSS IDAC IIN Q VCAS NREF linquad_bias
 xcore VDD VSS IIN Q R G linquad_core
 xcap VDD VSS IIN Q RNG RNGB linquad_capbank
 xout VDD VSS R IOUT IDAC VCAS NREF linquad_out
+xdamp VSS Q RNG linquad_damper
 
 * wire loads between the blocks, estimates until the macro is drawn
 * The core and the bank are drawn, and their own wiring and plates come from their extraction.

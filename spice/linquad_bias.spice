@@ -3,17 +3,19 @@
 .subckt linquad_bias VDD VSS IDAC P Q VCAS NREF
 
 * PMOS reference diode, its gate line leaves on IDAC for the output's standing source
-xmpd IDAC IDAC VDD VDD sg13_lv_pmos w=10u l=2u ng=1 $ one 10 um finger, the unit of every PMOS mirror
+xmpd IDAC IDAC VDD VDD sg13_lv_pmos w=15u l=3u ng=1 $ one 15 um finger of 3 um, the unit of every PMOS mirror
 
-* Q source, twelve fingers, I = 12 IDAC
-* 240 um^2 in total, VSD - Vdsat of -20 to +53 mV at V(Q) = 0.93 V on the 1.08 V supply
-xmq1 Q IDAC VDD VDD sg13_lv_pmos w=30u l=2u ng=3
-xmq2 Q IDAC VDD VDD sg13_lv_pmos w=30u l=2u ng=3
-xmq3 Q IDAC VDD VDD sg13_lv_pmos w=30u l=2u ng=3
-xmq4 Q IDAC VDD VDD sg13_lv_pmos w=30u l=2u ng=3
+* Q source, twelve units, I = 12 IDAC
+* L = 3 um cuts the output conductance of L = 2 um by a third at the same Vdsat. The Q source has no room for a cascode,
+* and at 2 um its current rose by 2.4 % from 1.08 to 1.32 V at slow, against a DAC current held within 0.3 %.
+* 540 um^2 in total
+xmq1 Q IDAC VDD VDD sg13_lv_pmos w=45u l=3u ng=3
+xmq2 Q IDAC VDD VDD sg13_lv_pmos w=45u l=3u ng=3
+xmq3 Q IDAC VDD VDD sg13_lv_pmos w=45u l=3u ng=3
+xmq4 Q IDAC VDD VDD sg13_lv_pmos w=45u l=3u ng=3
 
 * NMOS reference leg, IDAC
-xmpn NREF IDAC VDD VDD sg13_lv_pmos w=10u l=2u ng=1 $ one PMOS finger
+xmpn NREF IDAC VDD VDD sg13_lv_pmos w=15u l=3u ng=1 $ one PMOS unit
 xmnd NREF NREF VSS VSS sg13_lv_nmos w=6u l=3u ng=1 $ one finger of the sink, VGS near V(P) so the sink copies it at a similar drain voltage
 
 * P sink, twelve fingers of 6 um, I = 12 IDAC
@@ -37,7 +39,7 @@ xcn7 VSS NREF VSS VSS sg13_lv_nmos w=10u l=10u ng=1
 xcn8 VSS NREF VSS VSS sg13_lv_nmos w=10u l=10u ng=1
 
 * cascode gate bias, IDAC
-xmpc VCAS IDAC VDD VDD sg13_lv_pmos w=10u l=2u ng=1 $ one PMOS finger
-xmnc VCAS VCAS VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1 $ balances the headroom of MO at code 0 against that of its cascode at code 15, at least 13 and 5 mV over the corners
+xmpc VCAS IDAC VDD VDD sg13_lv_pmos w=15u l=3u ng=1 $ one PMOS unit
+xmnc VCAS VCAS VSS VSS sg13_lv_nmos w=0.54u l=2u ng=1 $ balances the headroom of MO at code 0 against that of its cascode at code 15, at least 9 mV each over the corners
 
 .ends linquad_bias

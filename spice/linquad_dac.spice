@@ -5,7 +5,7 @@
 * Cells are switched in series with their drain, so an off cell draws nothing and
 * C0B to C3B are left unconnected. No current is dumped into VDD.
 
-* reference diode, 78 unit fingers, so each cell unit carries 10 uA / 78 = 0.128 uA
+* reference diode, 72 unit fingers, so each cell unit carries 10 uA / 72 = 0.139 uA
 * The unit is 1u x 25u (25 um^2 for matching). Three fingers a device keep the finger width of the cells,
 * and the low unit current keeps the bias legs that the DAC feeds small.
 xref01 IREF IREF VSS VSS sg13_lv_nmos w=3u l=25u ng=3
@@ -32,8 +32,6 @@ xref21 IREF IREF VSS VSS sg13_lv_nmos w=3u l=25u ng=3
 xref22 IREF IREF VSS VSS sg13_lv_nmos w=3u l=25u ng=3
 xref23 IREF IREF VSS VSS sg13_lv_nmos w=3u l=25u ng=3
 xref24 IREF IREF VSS VSS sg13_lv_nmos w=3u l=25u ng=3
-xref25 IREF IREF VSS VSS sg13_lv_nmos w=3u l=25u ng=3
-xref26 IREF IREF VSS VSS sg13_lv_nmos w=3u l=25u ng=3
 
 * base cell, 7 units always on
 * The base switch is tied on so that every unit sees the same drain drop.
@@ -44,18 +42,18 @@ xbase_4 base IREF VSS VSS sg13_lv_nmos w=1u l=25u ng=1
 xbase_5 base IREF VSS VSS sg13_lv_nmos w=1u l=25u ng=1
 xbase_6 base IREF VSS VSS sg13_lv_nmos w=1u l=25u ng=1
 xbase_7 base IREF VSS VSS sg13_lv_nmos w=1u l=25u ng=1
-xsw_base IDAC VDD base_mid VSS sg13_lv_nmos w=3.5u l=0.13u ng=1 $ 0.5u per unit keeps the drop equal in every cell
+xsw_base SUM VDD base_mid VSS sg13_lv_nmos w=3.5u l=0.13u ng=1 $ 0.5u per unit keeps the drop equal in every cell
 xsl_base base_mid VDD base VSS sg13_lv_nmos w=3.5u l=0.13u ng=1 $ stacked minimum-length pair cuts off-cell leakage to 0.2 nA per unit at fast
 
 * bit 0, 1 unit
 xbit0_1 bit0 IREF VSS VSS sg13_lv_nmos w=1u l=25u ng=1
-xsw_bit0 IDAC C0 bit0_mid VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xsw_bit0 SUM C0 bit0_mid VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 xsl_bit0 bit0_mid C0 bit0 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * bit 1, 2 units
 xbit1_1 bit1 IREF VSS VSS sg13_lv_nmos w=1u l=25u ng=1
 xbit1_2 bit1 IREF VSS VSS sg13_lv_nmos w=1u l=25u ng=1
-xsw_bit1 IDAC C1 bit1_mid VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xsw_bit1 SUM C1 bit1_mid VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xsl_bit1 bit1_mid C1 bit1 VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
 * bit 2, 4 units
@@ -63,7 +61,7 @@ xbit2_1 bit2 IREF VSS VSS sg13_lv_nmos w=1u l=25u ng=1
 xbit2_2 bit2 IREF VSS VSS sg13_lv_nmos w=1u l=25u ng=1
 xbit2_3 bit2 IREF VSS VSS sg13_lv_nmos w=1u l=25u ng=1
 xbit2_4 bit2 IREF VSS VSS sg13_lv_nmos w=1u l=25u ng=1
-xsw_bit2 IDAC C2 bit2_mid VSS sg13_lv_nmos w=2u l=0.13u ng=1
+xsw_bit2 SUM C2 bit2_mid VSS sg13_lv_nmos w=2u l=0.13u ng=1
 xsl_bit2 bit2_mid C2 bit2 VSS sg13_lv_nmos w=2u l=0.13u ng=1
 
 * bit 3, 8 units
@@ -75,7 +73,23 @@ xbit3_5 bit3 IREF VSS VSS sg13_lv_nmos w=1u l=25u ng=1
 xbit3_6 bit3 IREF VSS VSS sg13_lv_nmos w=1u l=25u ng=1
 xbit3_7 bit3 IREF VSS VSS sg13_lv_nmos w=1u l=25u ng=1
 xbit3_8 bit3 IREF VSS VSS sg13_lv_nmos w=1u l=25u ng=1
-xsw_bit3 IDAC C3 bit3_mid VSS sg13_lv_nmos w=4u l=0.13u ng=1
+xsw_bit3 SUM C3 bit3_mid VSS sg13_lv_nmos w=4u l=0.13u ng=1
 xsl_bit3 bit3_mid C3 bit3 VSS sg13_lv_nmos w=4u l=0.13u ng=1
+
+* output cascode
+* It holds the cell drains at SUM, within 40 mV of V(IREF) over the codes, so the cells copy the diode at its
+* own drain voltage and IDAC no longer follows VDD. Without it the cells saw VDD less one PMOS VSG, and IDAC
+* moved by 3 % between 1.08 and 1.32 V.
+xcas IDAC VCN SUM VSS sg13_lv_nmos w=4u l=1u ng=1 $ weak inversion at 1 to 3 uA, Vdsat near 0.1 V so it fits under the PMOS diode at 1.08 V
+
+* cascode gate, two cell units turned round into a stacked diode
+* The bias comes from IREF alone, so the DAC has no zero-current state.
+xbn1 PB IREF VSS VSS sg13_lv_nmos w=1u l=25u ng=1
+xbn2 PB IREF VSS VSS sg13_lv_nmos w=1u l=25u ng=1
+xbp PB PB VDD VDD sg13_lv_pmos w=2u l=2u ng=1
+xbq VCN PB VDD VDD sg13_lv_pmos w=2u l=2u ng=1
+xbc VCN VCN MID VSS sg13_lv_nmos w=1u l=2u ng=1 $ current density of xcas near mid code, so V(SUM) sits near V(MID)
+xbd1 MID MID VSS VSS sg13_lv_nmos w=1u l=25u ng=1 $ two cell units at two units of current, so V(MID) equals V(IREF)
+xbd2 MID MID VSS VSS sg13_lv_nmos w=1u l=25u ng=1
 
 .ends linquad_dac
