@@ -6,7 +6,7 @@
 xmpd IDAC IDAC VDD VDD sg13_lv_pmos w=15u l=3u ng=1 $ one 15 um finger of 3 um, the unit of every PMOS mirror
 
 * Q source, twelve units, I = 12 IDAC
-* L = 3 um cuts the output conductance of L = 2 um by a third at the same Vdsat. The Q source has no room for a cascode,
+* L = 3 um cuts the output conductance of L = 2 um by a fifth at the same Vdsat (gds/Id 0.112 against 0.140 per volt at slow). The Q source has no room for a cascode,
 * and at 2 um its current rose by 2.4 % from 1.08 to 1.32 V at slow, against a DAC current held within 0.3 %.
 * 540 um^2 in total
 xmq1 Q IDAC VDD VDD sg13_lv_pmos w=45u l=3u ng=3

@@ -77,7 +77,7 @@ xsw_bit3 SUM C3 bit3_mid VSS sg13_lv_nmos w=4u l=0.13u ng=1
 xsl_bit3 bit3_mid C3 bit3 VSS sg13_lv_nmos w=4u l=0.13u ng=1
 
 * output cascode
-* It holds the cell drains at SUM, within 40 mV of V(IREF) over the codes, so the cells copy the diode at its
+* It holds the cell drains at SUM, within about 60 mV of V(IREF) over the codes, so the cells copy the diode at its
 * own drain voltage and IDAC no longer follows VDD. Without it the cells saw VDD less one PMOS VSG, and IDAC
 * moved by 3 % between 1.08 and 1.32 V.
 xcas IDAC VCN SUM VSS sg13_lv_nmos w=4u l=1u ng=1 $ weak inversion at 1 to 3 uA, Vdsat near 0.1 V so it fits under the PMOS diode at 1.08 V
