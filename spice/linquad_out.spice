@@ -14,7 +14,7 @@ xmo X R VSS VSS sg13_lv_nmos w=50u l=2u ng=25 $ 12.5 x MR, the extra finger retu
 xmc IOUT VCAS X VSS sg13_lv_nmos w=125u l=0.5u ng=25 $ one finger a finger of MO, wide for a low Vdsat since IOUT leaves about 0.4 V for two devices
 
 * standing source, 17 IDAC
-* MO carries 15.1 to 18.0 IDAC over the corners at the trimmed code, so the load sees the signal and a few uA of DC.
+* MO carries 15.3 to 18.8 IDAC over the corners at the trimmed code, so the load sees the signal and a few uA of DC.
 xms IOUT VP VDD VDD sg13_lv_pmos w=255u l=3u ng=17 $ 17 PMOS units
 
 .ends linquad_out

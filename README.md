@@ -10,46 +10,17 @@ The core is a three-transistor NMOS current-mode MOS-C all-pass with the transfe
            │ M2 gate P, drain Q          │                │ MO, cascode ├──► IOUT
            │ C' = capbank between Q and P│                │ PMOS source │
            └─────────────────────────────┘                └─────────────┘
- IREF ──► dac (7 + CODE units) ──► bias ──► sink at P, source at Q, cascode gate
- RANGE, CODE[3:0] ──► drivers ──► range switch, DAC cell switches
+ IREF ──► dac (7 + CODE units, cascoded) ──► bias ──► sink at P, source at Q, cascode gate
+ RANGE, CODE[3:0] ──► drivers ──► range switch, damper switch, DAC cell switches
 ```
 
 The datasheet for a platform team that drops the macro in is `doc/datasheet.md`.
 
 ## Results
 
-The core and the capacitor bank are drawn (`layout/linquad_core.py`), and every row is judged with both simulated from their C-only extraction. The bias, DAC, output and drivers are still schematics, with estimated wire loads between the blocks. Each figure below comes from `signoff run signoff/linquad.toml`, from the bench named in the first column. Phase is the lag of the load current behind the source current. Where two figures are given, they are the low range and the high range.
+The core and the capacitor bank are drawn (`layout/linquad_core.py`), and every row is judged with both simulated from their C-only extraction. The DAC, bias, output, damper and drivers are still schematics, with estimated wire loads between the blocks. `signoff run signoff/linquad.toml` ends SIGNOFF PASS, and `signoff run signoff/linquad_core.toml` ends SIGNOFF PASS for the drawn cells (DRC, LVS, the kit-rule rows and the core alone). The datasheet (`doc/datasheet.md`) gives every figure of that run by corner and range, with the bench that made it, and the crossings of the specification's ranges are in `doc/crossings.rst`.
 
-| Figure (bench) | Limit | typ | slow | fast | slow_hot | fast_cold |
-| --- | --- | --- | --- | --- | --- | --- |
-| Trimmed code (trim) | 0 to 15 | 6 / 6 | 4 / 5 | 7 / 7 | 14 / 14 | 0 / 1 |
-| Phase lag at f, trimmed code, deg (trim, AC) | 86 to 94 | 89.43 / 90.81 | 90.98 / 88.42 | 88.94 / 91.02 | 89.74 / 90.65 | 91.17 / 87.66 |
-| Phase lag at f, whole-chain transient, deg (trim) | 86 to 94 | 89.44 / 90.82 | 90.99 / 88.44 | 88.95 / 91.03 | 89.75 / 90.66 | 91.19 / 87.69 |
-| Ripple f/5 to 3f, dB (trim) | ≤ 1.5 | 0.19 / 0.43 | 0.26 / 0.54 | 0.15 / 0.44 | 0.16 / 0.42 | 0.38 / 0.59 |
-| THD at f, 1 µA peak, % (trim) | ≤ 1 | 0.48 / 0.57 | 0.61 / 0.65 | 0.42 / 0.51 | 0.28 / 0.34 | 0.91 / 0.94 |
-| Gain at f, dB (trim) | ±1.5 (project) | -0.47 / -0.25 | -1.08 / -0.81 | -0.17 / 0.06 | -0.43 / -0.20 | -0.80 / -0.54 |
-| Supply current, µA (trim) | ≤ 100 at typ | 90.2 / 90.2 | 72.8 / 79.3 | 100.6 / 100.6 | 140.6 / 140.6 | 50.7 / 57.8 |
-| DC into the load, µA, + out of IOUT (trim) | ±5 (project) | 0.68 / 0.68 | 3.44 / 3.67 | -2.13 / -2.14 | -0.33 / -0.33 | 1.14 / 1.28 |
-| Core branch current, µA (trim) | | 21.3 | 17.0 / 18.5 | 23.8 | 32.9 | 12.0 / 13.7 |
-| Second pole over f, source's 2 pF out (poles) | ≥ 10 (project) | 75.9 / 19.1 | 78.3 / 20.1 | 70.2 / 17.8 | 76.8 / 19.3 | 68.8 / 18.8 |
-| Pole over f with the source's 2 pF in (poles) | | 31.1 / 7.3 | 33.2 / 8.1 | 29.1 / 6.4 | 35.1 / 8.1 | 26.8 / 6.6 |
-| Phase margin of the core loop, deg (stability) | ≥ 45 | 93.3 | 94.0 | 92.9 | 96.0 | 91.0 |
-| Largest code step, deg (steps) | ≤ 3 (stretch) | 6.13 | 5.85 | 6.29 | 5.87 | 5.78 |
-| Range switch on-resistance, Ω (switch) | ≤ 100 (project) | 19.4 | 79.5 | 11.6 | 51.3 | 10.6 |
-| V(IIN) - Vdsat of the sink, mV (op) | ≥ 50 (project) | 175 | 271 | 86 | 163 | 193 |
-| MO and its cascode above Vdsat, codes 0 and 15, mV (op) | ≥ 0 (project) | 22 / 69 | 21 / 142 | 22 / 4.6 | 30 / 7.3 | 12.9 / 139 |
-| IOUT, lower of codes 0 and 15, V (op) | ≥ 0.3 (project) | 0.401 | 0.405 | 0.393 | 0.399 | 0.402 |
-| Settling after a RANGE edge, codes 0 and 15, µs (range_edge) | ≤ 10 (project) | 4.08 | 4.61 | 3.58 | 5.36 | 2.99 |
-| Model lag minus netlist lag at code 8, deg (model) | ≤ 2 | 0.77 / 0.74 | 0.69 / 0.98 | 0.82 / 0.53 | 0.86 / 0.61 | 0.69 / 0.81 |
-| Largest model error over all codes, deg (model) | ≤ 2 (project) | 1.11 / 0.90 | 1.15 / 1.19 | 1.08 / 0.66 | 1.22 / 0.77 | 0.96 / 0.98 |
-
-The phase sigma before trim at mid code, from 40 fixed-seed mismatch samples at the slow corner (mismatch bench), is 0.53 degree in the low range and 0.57 degree in the high range, against the specification's 1.5 degrees and its 1-degree stretch. Over the same samples the DC into the load at code 8 has a mean of 4.26 µA, a sigma of 0.78 µA and a largest value of 5.94 µA; the load row holds the nominal circuit at the trimmed code. The supply limit applies at the typical corner only, where code 7 (one step above the trim) would draw about 97 µA. The largest code step misses its stretch row at every corner, because near the trim point one code moves gm by about 7 %.
-
-A code trimmed at typ and 27 °C holds only near that temperature (drift bench): code 6 lags 76.7 / 77.0 degrees at -40 °C and 100.0 / 102.7 degrees at 85 °C, so one trim holds 90 ± 4 degrees from 8.8 to 42.3 °C in both ranges. The stretch rows one_trim and one_trim_hot print this and gate nothing, and the controller trims again at every start and every RANGE edge.
-
-The trim controller `rtl/linquad_trim.sv` passes its self-checking Icarus testbench and reset test with no failure (logic bench). Through the kit's stock OpenROAD flow at the slow and fast corners with a 5 % derate (flow bench), it has 351 cells (5,104 µm²), a worst setup slack of 77.7 ns, a worst hold slack of 0.135 ns and no routing or antenna violation. The Verilog-A model `model/linquad.va` takes its parameters from block simulations at each corner, and `make calibration` runs the whole power-up calibration on it with the controller in Icarus (`doc/calibration.rst`).
-
-The drawn cells pass the kit's DRC deck with no error and match their schematics in LVS (`signoff run signoff/linquad_core.toml`, SIGNOFF PASS). Their areas are 1,036.8 µm² for `linquad_core` (83.4 µm by 12.4 µm) and 91,012 µm² for `linquad_capbank` (455.7 µm by 199.7 µm), of which 44 MIM units of 35.9 µm by 35.9 µm make 56,700 µm². The project's own script measures two of the kit's rules on them: every N+ area outside a well lies within 15.1 µm of a substrate tie (LU.b, limit 20 µm), and the worst wide-metal spacing is 0.20 µm above its limit, with no violation of either. The core and bank alone, biased from the bench at the step nearest 90 degrees, lag 89.09 to 91.21 degrees at typ, slow and fast (core bench). The runs at the crossings of the specification's ranges are in `doc/crossings.rst`.
+The stretch rows that miss are printed by every run and gate nothing: the largest code step (about 6 degrees against 3), one trim held from -40 to 85 °C, and the supply of the VDD pin plus IREF at typ (102.5 µA against the 100 µA goal). The supply row of the specification counts the VDD pin alone.
 
 ![linquad_core](doc/linquad_core.png)
 
@@ -73,7 +44,7 @@ The device sizes, C', the branch current per code, the output stage and the rang
 
 ## Getting started
 
-You need ngspice 45, Magic, Netgen and KLayout with its Python module, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with pip, and the `signoff` command, which is the project's sign-off tool. From a clone, the first command draws the core and the bank into `build/gds/`, the second runs the main job (the trim bench at the typical corner, into `build/trim`, which shows the bench's progress as it runs and then prints code, phase, ripple, THD, gain, supply current and load DC for both ranges), and the third runs the tests: the unit tests of the measurement, pole-fit, trim, drift, logic-driver, flow-report and kit-rule code, then compiles the model and runs `signoff run` on both configurations.
+You need ngspice 45, Magic, Netgen and KLayout with its Python module, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with pip, and the `signoff` command, which is the project's sign-off tool. From a clone, the first command draws the core and the bank into `build/gds/`, the second runs the main job (the trim bench at the typical corner, into `build/trim`, which shows the bench's progress as it runs and then prints code, phase, ripple, THD, gain, supply current and load DC for both ranges), and the third runs the tests: the unit tests of the measurement, pole-fit, trim, drift, model-parameter, logic-driver, flow-report and kit-rule code, then compiles the model and runs `signoff run` on both configurations.
 
 ```
 make layout
@@ -81,7 +52,7 @@ make trim
 make test
 ```
 
-You also need OpenVAF, Icarus Verilog, Yosys with read_slang, and OpenROAD-flow-scripts in `$FLOW_HOME` for the model, the controller's testbench and its flow. `make trim` and `make test` install the Python packages they import (numpy, pytest and klayout) first. CI runs `.ci/run`, which calls `make test`. `make layout-png` redraws the two pictures above, `make kit-rules` runs the kit-rule script alone, `make model` compiles the model, `make flow` takes the controller through the stock flow, and `make crossings` runs the crossing table. `make calibration` runs the power-up calibration on the model at every corner, and `make plots` runs the trim, drift and mismatch benches at their own corners into `build/plots` (several minutes) and draws the datasheet's curves from that run. The last three stay outside CI. `make help` lists every target.
+You also need OpenVAF, Icarus Verilog, Yosys with read_slang, and OpenROAD-flow-scripts in `$FLOW_HOME` for the model, the controller's testbench and its flow. `make trim` and `make test` install the Python packages they import (numpy, pytest and klayout) first. CI runs `.ci/run`, which first checks every tool and its version with `.ci/tools` (installing what apt and pip give, and stopping with the tool, the version found and the version needed otherwise), then calls `make test`. `make layout-png` redraws the two pictures above, `make kit-rules` runs the kit-rule script alone, `make model` compiles the model, `make flow` takes the controller through the stock flow, and `make crossings` runs the crossing table. `make calibration` runs the power-up calibration on the model at every corner, and `make plots` runs the trim, drift and mismatch benches at their own corners into `build/plots` (several minutes) and draws the datasheet's curves from that run. The last three stay outside CI. `make help` lists every target.
 
 ## Sign-off
 
@@ -91,7 +62,9 @@ The benches are:
 
 | Bench | File | Prints |
 | --- | --- | --- |
-| trim | `linquad/trim.py` | per range: code, phase_lag_deg (AC and transient), ripple_db, gain_db, thd_pct, idd_ua, load_dc_ua, ibranch_ua |
+| trim | `linquad/trim.py` | per range: code, phase_lag_deg (AC and transient), ripple_db, gain_db, thd_pct, idd_ua (VDD pin), idd_total_ua (VDD pin and IREF), load_dc_ua, ibranch_ua |
+| supply | `linquad/supply.py` | per range: code trimmed at the corner's own supply, lag_low_supply_deg and lag_high_supply_deg with that code held at 1.08 and 1.32 V, supply_shift_deg |
+| thd | `linquad/thd.py` | per range: code, phase_lag_deg, ibranch_ua and thd_pct at the trimmed code, for the THD row at the cold, fast, low-supply crossing with 40 mismatch samples |
 | mismatch | `benches/mismatch.spice` | phase_low_deg, phase_high_deg at code 8, load_dc_ua |
 | stability | `benches/stability.spice` | phase_margin_deg by Tian's method, codes 0, 8 and 15, both ranges |
 | steps | `benches/steps.spice` | max_step_deg per range |
@@ -110,4 +83,4 @@ The trim bench runs the trim procedure of the chip's power-up calibration (`linq
 
 ## Open items
 
-Every part of the specification is built. `signoff/pending` lists what is not met, which CI prints. The stretch rows that miss (the 3-degree code step and the one-trim temperature window) are printed by every run and gate nothing. The design review and its results are in `doc/design_review.rst`, and each design failure met on the way is a short note in `doc/notes/`.
+Every part of the specification is built, and `signoff/pending`, which CI prints, holds no row. The stretch rows that miss are listed under Results. THD at the cold, fast, low-supply crossing meets its row but not the aim of 0.8 %, and one trim still holds only over part of the temperature range, which the reference mode of the next change is meant to widen. The design review and its results are in `doc/design_review.rst`, and each design failure met on the way is a short note in `doc/notes/`.

@@ -6,9 +6,9 @@ The macro needs a 10 µA reference sunk into IREF and a supply. Its own bias com
 
 ## Operation
 
-IIN is the low-impedance node P of a current-mode MOS-C all-pass. M1 (gate Q, source P) and M2 (gate P, drain Q) form a flipped voltage follower with the capacitor C' between Q and P, so the voltage at Q follows the input current with the transfer (1 - sC'/gm)/(1 + sC'/gm). M3 copies V(Q) into an NMOS mirror whose output sinks from IOUT against a PMOS standing source. The output current is therefore the input current with a lag of 2 atan(ωC'/gm), which is 90 degrees at ω = gm/C'.
+IIN is the low-impedance node P of a current-mode MOS-C all-pass. M1 (gate Q, source P) and M2 (gate P, drain Q) form a flipped voltage follower with the capacitor C' between Q and P, so the voltage at Q follows the input current with the transfer (1 - sC'/gm)/(1 + sC'/gm). M3 copies V(Q) into an NMOS mirror whose output sinks from IOUT against a PMOS standing source. The output current is therefore the input current with a lag of 2 atan(ωC'/gm), which is 90 degrees at ω = gm/C'. In the high range a damper, a series RC of four MIM units and 62 kΩ from Q to VSS, is switched in with RANGE. It costs about 0.5 dB of gain and keeps the second harmonic that the source's 2 pF raises at Q within the THD limit (see Distortion).
 
-RANGE switches C' between Cu alone and Cu with the switched section, and CODE sets the core current, which moves gm over a span of 3.1 in current (see Design parameters). The largest step between neighbouring codes is 4.6 to 6.3 degrees, depending on the corner, so the trim lands within about half a step of 90 degrees.
+RANGE switches C' between Cu alone and Cu with the switched section, and CODE sets the core current, which moves gm over a span of 3.1 in current (see Design parameters). The DAC's cells return through one NMOS cascode, so their current does not follow VDD. The largest step between neighbouring codes is 5.75 to 6.15 degrees, depending on the corner (steps bench), so the trim lands within about half a step of 90 degrees.
 
 You trim the macro at power-up by pulsing `start` on `linquad_trim`. The controller sets a code, waits for the chain to settle, asks the demodulator for the phase error and steps through a successive approximation from code 8, then keeps the better of the two codes around 90 degrees. It trims again on every start and on every RANGE edge, because the two ranges can trim to neighbouring codes and one trim holds only over part of the temperature range (see Temperature).
 
@@ -18,14 +18,16 @@ You trim the macro at power-up by pulsing `start` on `linquad_trim`. The control
 | --- | --- |
 | M1, M2, M3 | 24/2 µm (12 fingers), 16/2 µm (8 fingers), 6/2 µm (3 fingers) |
 | C' at typ | 19.5 pF in the high range (Cu alone), 85.6 pF in the low range |
-| DAC | IDAC = 10 µA / 78 × (7 + CODE) |
-| Branch current at typ | I = 12 IDAC, measured 1.64 µA × (7 + CODE) |
-| Output | split sink of 4 IDAC at R, MR with its own cascode, MO = 12 × MR, standing PMOS source of 17 IDAC at IOUT |
+| DAC | IDAC = 10 µA / 72 × (7 + CODE), cells of 1/25 µm behind one 4/1 µm NMOS cascode |
+| Branch current at typ | I = 12 IDAC, measured 1.67 µA × (7 + CODE) |
+| PMOS mirror unit | one finger of 15/3 µm |
+| Output | split sink of 4 IDAC at R, MR with its own cascode, MO = 12.5 × MR, standing PMOS source of 17 IDAC at IOUT |
+| Damper, high range only | four 35.9 µm MIM units (about 7.7 pF) and 62 kΩ of rppd in series from Q to VSS, NMOS switch 1/0.13 µm |
 | Range switch | NMOS 100/0.13 µm in ten fingers between the section's bottom plates and IIN |
 
 C' is the capacitance between Q and P of the extracted bank at f. It is taken from the bank's admittances at code 8 that the model bench writes (`blocks0_8_*.txt` and `blocks1_8_*.txt` of `signoff sim signoff/linquad.toml model --corner typ`), with the model bench's own formula for its bank term. The C' that the model bench prints adds the core's own 0.2 to 0.3 pF between Q and P.
 
-The branch current per unit is the trim bench's ibranch_ua at typ, 21.31 µA at the trimmed code 6, divided by 7 + 6 (`signoff sim signoff/linquad.toml trim drift mismatch`). It lies 7 % above the nominal 12 × 10 µA / 78. Over codes 0 to 15 the same run gives 11.56 to 35.77 µA.
+The branch current per unit is the trim bench's ibranch_ua at typ, 21.76 µA at the trimmed code 6, divided by 7 + 6 (`signoff run signoff/linquad.toml`). It lies 0.4 % above the nominal 12 × 10 µA / 72, because the cascode holds the cells' drains near the diode's. Over codes 0 to 15 the same run gives 11.82 to 36.45 µA.
 
 ## Pins
 
@@ -35,7 +37,7 @@ The branch current per unit is the trim bench's ibranch_ua at typ, 21.31 µA at 
 | VSS | ground | 0 V | ground and substrate |
 | IIN | analog in | 0.23 to 0.43 V | excitation current, from a source of 1 MΩ in parallel with 2 pF |
 | IOUT | analog out | held near 0.4 V by the load | quadrature current into 2 kΩ and 1 pF at 0.4 V, positive out of IOUT |
-| IREF | analog in | one NMOS VGS, 0.26 to 0.37 V | 10 µA reference, sunk into the pin |
+| IREF | analog in | one NMOS VGS, 0.27 to 0.37 V | 10 µA reference, sunk into the pin |
 | RANGE | digital in | CMOS | 0 selects 500 kHz, 1 selects 2 MHz |
 | CODE0 to CODE3 | digital in | CMOS | gm trim, from `linquad_trim` |
 
@@ -45,26 +47,30 @@ The controller's ports are listed under Trim controller.
 
 Unless stated otherwise, the figures hold with the source and load given in the pin table, IREF = 10 µA, the trimmed code and a 1 µA peak input. The corners are typ (tt, 1.2 V, 27 °C), slow (ss, 1.08 V, -40 °C, passives wcs), fast (ff, 1.32 V, 85 °C, passives bcs), slow_hot (ss, 1.08 V, 85 °C, wcs) and fast_cold (ff, 1.32 V, -40 °C, bcs). Where a cell holds two figures, they are the low range and the high range.
 
-Every figure in the table comes from `signoff run signoff/linquad.toml`, from the bench named in the last column. In that run the core and the capacitor bank are simulated from their C-only extraction, and the DAC, bias, output stage and drivers are schematics with estimated wire loads between the blocks. The model bench compares the Verilog-A model with that netlist.
+Every figure in the table comes from `signoff run signoff/linquad.toml`, from the bench named in the last column. In that run the core and the capacitor bank are simulated from their C-only extraction, and the DAC, bias, output stage, damper and drivers are schematics with estimated wire loads between the blocks. The model bench compares the Verilog-A model with that netlist.
 
 | Parameter | Limit | typ | slow | fast | slow_hot | fast_cold | Bench |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| Trimmed code | 0 to 15 | 6 / 6 | 4 / 5 | 7 / 7 | 14 / 14 | 0 / 1 | trim |
-| Lag at f, AC, deg | 86 to 94 | 89.43 / 90.81 | 90.98 / 88.42 | 88.94 / 91.02 | 89.74 / 90.65 | 91.17 / 87.66 | trim |
-| Lag at f, whole-chain transient, deg | 86 to 94 | 89.44 / 90.82 | 90.99 / 88.44 | 88.95 / 91.03 | 89.75 / 90.66 | 91.19 / 87.69 | trim |
-| Gain at f, dB | ±1.5 | -0.47 / -0.25 | -1.08 / -0.81 | -0.17 / 0.06 | -0.43 / -0.20 | -0.80 / -0.54 | trim |
-| Magnitude ripple, f/5 to 3f, dB | ≤ 1.5 | 0.19 / 0.43 | 0.26 / 0.54 | 0.15 / 0.44 | 0.16 / 0.42 | 0.38 / 0.59 | trim |
-| THD at f, 1 µA peak, % | ≤ 1 | 0.48 / 0.57 | 0.61 / 0.65 | 0.42 / 0.51 | 0.28 / 0.34 | 0.91 / 0.94 | trim |
-| Supply current, µA | ≤ 100 at typ | 90.2 / 90.2 | 72.8 / 79.3 | 100.6 / 100.6 | 140.6 / 140.6 | 50.7 / 57.8 | trim |
-| DC into the load, µA | ±5 | 0.68 / 0.68 | 3.44 / 3.67 | -2.13 / -2.14 | -0.33 / -0.33 | 1.14 / 1.28 | trim |
-| Second pole over f, source's 2 pF out | ≥ 10 | 75.9 / 19.1 | 78.3 / 20.1 | 70.2 / 17.8 | 76.8 / 19.3 | 68.8 / 18.8 | poles |
-| Phase margin of the core loop, codes 0, 8, 15, deg | ≥ 45 | 93.3 | 94.0 | 92.9 | 96.0 | 91.0 | stability |
-| Largest step between adjacent codes, deg | ≤ 3 (stretch) | 6.13 | 5.85 | 6.29 | 5.87 | 5.78 | steps |
-| Settling after a RANGE edge, codes 0 and 15, µs | ≤ 10 | 4.08 | 4.61 | 3.58 | 5.36 | 2.99 | range_edge |
+| Trimmed code | 0 to 15 | 6 / 6 | 4 / 4 | 7 / 8 | 13 / 14 | 0 / 1 | trim |
+| Lag at f, AC, deg | 86 to 94 | 88.80 / 90.23 | 89.06 / 89.92 | 89.22 / 88.69 | 90.09 / 89.15 | 91.59 / 88.45 | trim |
+| Lag at f, whole-chain transient, deg | 86 to 94 | 88.80 / 90.21 | 89.07 / 89.80 | 89.23 / 88.70 | 90.10 / 89.12 | 91.62 / 88.44 | trim |
+| Gain at f, dB | ±1.5 | -0.11 / -0.41 | -0.69 / -0.89 | 0.18 / -0.18 | -0.05 / -0.24 | -0.46 / -0.81 | trim |
+| Magnitude ripple, f/5 to 3f, dB | ≤ 1.5 | 0.17 / 0.33 | 0.21 / 0.44 | 0.13 / 0.33 | 0.13 / 0.36 | 0.36 / 0.42 | trim |
+| THD at f, 1 µA peak, % | ≤ 1 | 0.47 / 0.54 | 0.57 / 0.76 | 0.42 / 0.43 | 0.29 / 0.34 | 0.92 / 0.88 | trim |
+| Supply current at the VDD pin, µA | ≤ 100 at typ | 92.5 / 92.5 | 77.2 / 77.2 | 100.7 / 107.7 | 140.0 / 146.8 | 50.9 / 57.9 | trim |
+| Supply current with IREF, µA | ≤ 100 at typ (stretch) | 102.5 / 102.5 | 87.2 / 87.2 | 110.6 / 117.6 | 150.0 / 156.8 | 60.8 / 67.9 | trim |
+| Lag shift over 1.08 to 1.32 V at the trimmed code, deg | ≤ 1 | 0.52 / 0.56 | 0.81 / 0.88 | 0.38 / 0.41 | 0.44 / 0.50 | 0.78 / 0.83 | supply |
+| DC into the load, µA | ±5 | -0.56 / -0.56 | 2.55 / 2.56 | -3.52 / -3.78 | -2.38 / -2.51 | 0.49 / 0.53 | trim |
+| Core branch current, µA | | 21.8 / 21.8 | 18.0 / 18.0 | 23.8 / 25.4 | 32.8 / 34.3 | 11.9 / 13.6 | trim |
+| Second pole over f, source's 2 pF out | ≥ 10 | 76.2 / 18.7 | 77.2 / 19.6 | 67.7 / 17.6 | 74.8 / 19.1 | 66.0 / 18.6 | poles |
+| Phase margin of the core loop, codes 0, 8, 15, deg | ≥ 45 | 95.9 | 96.3 | 96.3 | 98.7 | 93.4 | stability |
+| Largest step between adjacent codes, deg | ≤ 3 (stretch) | 6.03 | 5.77 | 6.15 | 5.76 | 5.75 | steps |
+| Settling after a RANGE edge, codes 0 and 15, µs | ≤ 10 | 4.10 | 4.51 | 3.66 | 5.29 | 3.10 | range_edge |
 | Range switch on-resistance, Ω | ≤ 100 | 19.4 | 79.5 | 11.6 | 51.3 | 10.6 | switch |
-| Model lag minus netlist lag at code 8, deg | ≤ 2 | 0.77 / 0.74 | 0.69 / 0.98 | 0.82 / 0.53 | 0.86 / 0.61 | 0.69 / 0.81 | model |
+| MO and its cascode above Vdsat, codes 0 and 15, mV | ≥ 0 | 17.3 / 72.1 | 17.0 / 143 | 17.2 / 10.1 | 24.6 / 9.61 | 8.97 / 143 | op |
+| Model lag minus netlist lag at code 8, deg | ≤ 2 | 0.79 / 0.22 | 0.76 / 0.02 | 0.81 / 0.40 | 0.86 / 0.33 | 0.72 / 0.16 | model |
 
-The limits of the lag, ripple, THD, supply, phase sigma, loop stability and model rows are the specification's. The gain, load DC, second pole, RANGE settling and switch rows are the project's own. The supply limit applies at the typical corner, where code 7, one step above the trim, would draw about 97 µA. The largest code step misses its 3-degree stretch row at every corner, because near the trim point one code moves gm by about 7 %.
+The limits of the lag, ripple, THD, supply, phase sigma, loop stability and model rows are the specification's. The gain, load DC, supply shift, second pole, RANGE settling, headroom and switch rows are the project's own. The supply row of the specification reads the VDD pin alone, and applies at the typical corner. The 10 µA that the macro sinks at IREF flows through it too, which the row with IREF adds (a stretch row with the 100 µA goal, missed by 2.5 µA). For the MO row the first figure is MO at code 0 and the second its cascode at code 15. The largest code step misses its 3-degree stretch row at every corner, because near the trim point one code moves gm by about 7 %.
 
 ## Phase error before and after trim
 
@@ -72,13 +78,13 @@ The phase error is the lag at f minus 90 degrees, positive for too much lag. Bef
 
 | Corner | Before trim, code 8, deg | After trim, deg |
 | --- | --- | --- |
-| typ | -5.93 / -5.08 | -0.57 / +0.81 |
-| slow | -10.33 / -10.32 | +0.98 / -1.58 |
-| fast | -3.67 / -1.88 | -1.06 / +1.02 |
-| slow_hot | +12.13 / +14.53 | -0.26 / +0.65 |
-| fast_cold | -26.25 / -26.19 | +1.17 / -2.34 |
+| typ | -6.50 / -5.55 | -1.20 / +0.23 |
+| slow | -12.09 / -12.08 | -0.94 / -0.08 |
+| fast | -3.36 / -1.31 | -0.78 / -1.31 |
+| slow_hot | +10.67 / +12.80 | +0.09 / -0.85 |
+| fast_cold | -25.80 / -25.35 | +1.59 / -1.55 |
 
-The trim window is centred on the corners rather than on mid code, so fast_cold trims to code 0 or 1 and slow_hot to code 14. A part would run out of codes only if its lag lay 5.2 degrees below the fast_cold curve (low range, code 0) or 5.2 degrees above the slow_hot curve (high range, code 15). The phase sigma below is about 0.55 degree.
+The trim window is centred on the corners rather than on mid code, so fast_cold trims to code 0 or 1 and slow_hot to code 13 or 14. A part would run out of codes only if its lag lay 5.6 degrees below the fast_cold curve (low range, code 0 at 91.59 degrees) or 7.4 degrees above the slow_hot curve (low range, code 15 at 86.64 degrees). The phase sigma below is about 0.4 degree.
 
 ![Lag at f against code](lag_code.png)
 
@@ -90,11 +96,11 @@ Magnitude and lag against frequency at the trimmed code and the five corners, fr
 
 ## DC current into the load
 
-The standing source carries the quiescent current of the output device from VDD, so the load sees only the difference. At the trimmed code the mean load current lies between -2.14 and +3.67 µA over the corners (trim bench). Over 40 fixed-seed mismatch samples at the slow corner and code 8, it has a mean of 4.26 µA, a sigma of 0.78 µA and a largest value of 5.94 µA (mismatch bench). A demodulator with a duty-cycle error leaks that error times this DC into its result.
+The standing source carries the quiescent current of the output device from VDD, so the load sees only the difference. At the trimmed code the mean load current lies between -3.78 and +2.56 µA over the corners (trim bench). Over 40 fixed-seed mismatch samples at the slow corner and code 8, it has a mean of 2.73 µA, a sigma of 0.66 µA and a largest value of 3.68 µA (mismatch bench). A demodulator with a duty-cycle error leaks that error times this DC into its result.
 
 ## Mismatch
 
-From 40 fixed-seed mismatch samples at the slow corner (1.08 V, -40 °C), at mid code and before trim, the phase sigma is 0.53 degree at 500 kHz and 0.57 degree at 2 MHz (mismatch bench). The specification allows 1.5 degrees and sets a stretch of 1 degree.
+From 40 fixed-seed mismatch samples at the slow corner (1.08 V, -40 °C), at mid code and before trim, the phase sigma is 0.41 degree at 500 kHz and 0.43 degree at 2 MHz (mismatch bench). It fell from 0.53 and 0.57 degree with the PMOS mirror unit of 15/3 µm, whose area is 2.25 times the old one. The specification allows 1.5 degrees and sets a stretch of 1 degree.
 
 ![Lag over the mismatch samples](mismatch.png)
 
@@ -102,17 +108,27 @@ Lag at f and code 8 over the 40 mismatch samples at the slow corner, from the mi
 
 ## Temperature
 
-The pole gm/C' moves with temperature at a fixed code by 0.19 to 0.21 degree per °C. With the code trimmed at the typical corner and 27 °C (code 6 in both ranges), the lag reaches 76.7 / 77.0 degrees at -40 °C and 100.0 / 102.7 degrees at 85 °C (drift bench). One trim therefore holds 90 ± 4 degrees from 8.8 to 51.7 °C in the low range and from 4.0 to 42.3 °C in the high range, that is from 8.8 to 42.3 °C in both. You must trim again when the die temperature leaves that window, which the controller does on every start.
+The pole gm/C' moves with temperature at a fixed code by 0.19 to 0.20 degree per °C. With the code trimmed at the typical corner and 27 °C (code 6 in both ranges), the lag reaches 76.09 / 76.53 degrees at -40 °C and 99.36 / 102.03 degrees at 85 °C (drift bench). One trim therefore holds 90 ± 4 degrees from 12.2 to 55.1 °C in the low range and from 6.6 to 45.3 °C in the high range, that is from 12.2 to 45.3 °C in both. You must trim again when the die temperature leaves that window, which the controller does on every start.
 
 ![Lag against temperature at a fixed code](drift.png)
 
 Lag at f against temperature at typ with the code trimmed at 27 °C, from the drift bench (`signoff sim signoff/linquad.toml trim drift mismatch`).
 
+## Supply
+
+A code trimmed at a corner's own supply holds the lag within 0.88 degree from 1.08 to 1.32 V at every corner, in both ranges (supply bench, largest at slow in the high range). The DAC's cascode holds IDAC within 0.3 % over that range. The rest comes from the Q source, whose drain sits at V(Q) while its diode sees one VSG, and from M1, whose drain is VDD. Unlike the temperature window, the supply window therefore covers the whole specified range, and a trim at any supply holds at any other.
+
+The supply row of the specification counts the current at the VDD pin: 92.5 µA at typ and code 6, in both ranges (trim bench). The reference current that the macro sinks at IREF, 9.97 µA from the fixture's 10 µA source, also flows through the macro, which makes 102.5 µA in all. Code 7, one step above the trim, would draw about 99 µA at the VDD pin.
+
+## Distortion
+
+THD is a second harmonic almost entirely, and it goes as the peak input over the branch current, so it is largest where fast_cold trims to the bottom of the DAC. In the high range the source's 2 pF is a tenth of C', against a fortieth in the low range, and it raises the part of the harmonic at Q that lies in quadrature with the fundamental. The damper takes about 16 µS from Q at 2 MHz to lower it. At ff, -40 °C and 1.08 V, the least supply at the fastest and coldest corner, THD at the trimmed code lies within 0.79 to 0.94 % over 40 fixed-seed mismatch samples (thd bench), against the 1 % limit. The low range at code 0 (11.9 µA) sets the worst figures there, and the damper does not act in the low range.
+
 ## Poles, stability and RANGE edges
 
-The second pole of the chain, with the source's 2 pF taken out, lies at 17.8 f or more (high range, fast corner). It is the output mirror's pole at R. With the source's 2 pF in, the input forms its own pole at 6.4 to 8.1 f in the high range, which the ripple figures include. The loop of M2, Q, M1 and P has a phase margin of 91 degrees or more at codes 0, 8 and 15 in both ranges (stability bench, Tian's method).
+The second pole of the chain, with the source's 2 pF taken out, lies at 17.6 f or more (high range, fast corner). It is the output mirror's pole at R. With the source's 2 pF in, the input forms its own pole at 6.9 to 8.4 f in the high range, which the ripple figures include. The damper adds a pole and a zero near 0.2 f in the high range, less than 10 % apart, which the pole fit treats as a doublet. The loop of M2, Q, M1 and P has a phase margin of 93.4 degrees or more at codes 0, 8 and 15 in both ranges (stability bench, Tian's method).
 
-After a RANGE edge, V(IIN) and V(Q) settle within 0.5 mV in at most 5.4 µs (range_edge bench). The edge from 1 to 0 is the slow one, because Cu's charge spreads over the whole bank and M1 briefly cuts off. The controller ignores the demodulator for 12.8 µs after each edge.
+After a RANGE edge, V(IIN) and V(Q) settle within 0.5 mV in at most 5.3 µs (range_edge bench). The edge from 1 to 0 is the slow one, because Cu's charge spreads over the whole bank and M1 briefly cuts off. On the edge from 0 to 1 the damper's capacitor, which has followed Q while it was off, discharges into Q through its resistor. The controller ignores the demodulator for 12.8 µs after each edge.
 
 ## Trim controller
 
@@ -139,7 +155,7 @@ start, err and err_valid must come from the clk domain. The demodulator must ans
 | RANGE_BLANK_CYCLES | 128 (12.8 µs) | answers are ignored after a RANGE edge |
 | ANSWER_TIMEOUT_CYCLES | 1000 (100 µs) | a request with no answer is given up and asked again |
 
-The controller acts only on the first answer to its own request, and never compares past code 15 or below code 0. Each of the ten trims of the trim bench, at the five corners in both ranges, took six measurements (`signoff sim signoff/linquad.toml trim drift mismatch`). On the model with a demodulator that averages 16 cycles of f, a trim took 325 µs in the low range and 174 µs in the high range (`doc/calibration.rst`). When a restart or the timeout abandons a request, the controller holds its next request until the owed answer has arrived and been discarded, or for one more timeout. An answer that comes more than about 220 µs after its request is therefore taken for the answer to the retry, which is why the demodulator's latency is bounded. A demodulator that never answers shows as busy staying high.
+The controller acts only on the first answer to its own request, and never compares past code 15 or below code 0. Each of the ten trims of the trim bench, at the five corners in both ranges, took six measurements (`signoff run signoff/linquad.toml`). On the model with a demodulator that averages 16 cycles of f, a trim took 325 µs in the low range and 174 µs in the high range (`doc/calibration.rst`). When a restart or the timeout abandons a request, the controller holds its next request until the owed answer has arrived and been discarded, or for one more timeout. An answer that comes more than about 220 µs after its request is therefore taken for the answer to the retry, which is why the demodulator's latency is bounded. A demodulator that never answers shows as busy staying high.
 
 The controller's testbench (`benches/logic/`, Icarus) returns err late with the old value held until then, sends stray pulses, and covers all corner curves, err all positive and all negative, and a crossing at every code. It has 141 cases and reports no failure in the logic bench. Through the kit's stock OpenROAD flow (`flow/harden.py`) the controller has 351 cells and 5,104 µm² of cell area. At the slow and fast corners with a 5 % derate, its worst setup slack is 77.7 ns and its worst hold slack 0.135 ns, with no routing or antenna violation.
 
@@ -147,7 +163,7 @@ The controller's testbench (`benches/logic/`, Icarus) returns err late with the 
 
 `model/linquad.va` is a Verilog-A model of the whole chain for OpenVAF, with the pin order of the macro. It solves the nodal equations at P, Q and R with ddt on the internal nodes: M1 and M2 with the conductance gP at P (gmb1, gds1 and the sink) and gQ at Q, C' between Q and P with Cp and Cq, M3 into the output mirror with Cr, and the output as the mirror ratio times the mirror's input current, less the output's DC current. Its parameters come from AC admittances of three block simulations at the same corner, held at the macro's operating point: the extracted core, the extracted bank, and the other blocks with their wire loads. gm and the conductances scale with the DAC current by exponents taken from the same block simulations at codes 0, 8 and 15.
 
-The model lags 0.53 to 0.98 degree more than the extracted netlist at code 8 (model bench), and at most 1.22 degrees more at any code. Most of the difference comes from the coupling through the bias lines (the DAC output and the NMOS reference line), which the model leaves out. Because of that offset, the model trims one code higher than the netlist in three of the ten corner and range cases, where the netlist's two codes around 90 degrees lie nearly equally far from it. The model does not move charge when RANGE switches the capacitor, so RANGE transients are shown on the transistors only.
+The model's lag differs from the extracted netlist's by 0.02 to 0.86 degree at code 8 (model bench), and by at most 1.18 degrees at any code. The damper sits in the block of the other blocks, so the model takes it as an admittance at f. The coupling through the bias lines (the DAC output and the NMOS reference line), which the model leaves out, was the largest part of the difference when it was last split up, before the damper. The model does not move charge when RANGE switches the capacitor, so RANGE transients are shown on the transistors only.
 
 `make calibration` runs the whole power-up calibration on the model with the controller in Icarus, at every corner and range, and records the result in `doc/calibration.rst`. In its last run every trim ended on the code that the Python procedure picks from the model's own curve, with the model's lag at 88.5 to 92.0 degrees.
 
@@ -157,10 +173,11 @@ The model lags 0.53 to 0.98 degree more than the extracted netlist at code 8 (mo
 | --- | --- | --- |
 | linquad_core | 1,036.8 µm² (83.4 × 12.4 µm) | drawn |
 | linquad_capbank | 91,012 µm² (455.7 × 199.7 µm) | drawn |
-| DAC, bias, output, drivers | about 11,000 µm² | estimate, 2.5 times their 4,420 µm² of gate area |
+| DAC, bias, output, drivers | about 13,000 µm² | estimate, 2.5 times their 5,190 µm² of gate area |
+| Damper | about 5,300 µm² | four MIM units of 35.9 × 35.9 µm, the resistor and the switch, estimate |
 | linquad_trim | 5,104 µm² of cells, about 12,800 µm² placed | stock flow, at 40 % utilisation |
 
-The analog part of the macro therefore takes about 0.103 mm², most of it the 44 MIM units of the bank.
+The analog part of the macro therefore takes about 0.110 mm², most of it the 44 MIM units of the bank and the damper's four.
 
 ![linquad_core](linquad_core.png)
 
@@ -172,4 +189,4 @@ linquad_capbank as drawn by `make layout`, pictured by `make layout-png`, with i
 
 ## Limitations
 
-THD at fast_cold is 0.91 / 0.94 % against the 1 % limit. At that corner the high range's code 0 would lag 93.44 degrees and distort about 1.1 %, so the trim keeps code 1 unless the lag falls by more than 0.55 degree. The largest code step of about 6 degrees misses the stretch row of 3 degrees. The figures of the schematic blocks include estimated wire loads only, and noise is not characterised.
+THD at fast_cold is 0.92 / 0.88 % against the 1 % limit, and at ff, -40 °C and 1.08 V it reaches 0.94 % over 40 mismatch samples. The low range at code 0 sets both. The largest code step of about 6 degrees misses the stretch row of 3 degrees, and one trim holds 90 ± 4 degrees only from 12.2 to 45.3 °C, so the controller must trim again when the die temperature leaves that window. The supply with IREF counted is 102.5 µA at typ, above the 100 µA goal. The figures of the schematic blocks include estimated wire loads only, and noise is not characterised.
