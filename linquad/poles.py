@@ -196,9 +196,16 @@ def pole_ratios(frequencies, transfer, f):
     magnitudes = np.unique(np.round(np.abs(single), 6))
     if magnitudes.size < 2:
         raise MeasurementError(f"the fit of order {order} leaves {magnitudes.size} pole outside doublets, two needed")
-    main, second = magnitudes[:2] / f
+
+    # Take the pole nearest f as the main one, because the trim puts it there. The high-range damper adds a pole
+    # and a zero near 0.2 f that can lie just over 10 % apart, and the flatness row covers what they do in the band.
+    index = int(np.argmin(np.abs(np.log(magnitudes / f))))
+    main = magnitudes[index] / f
     if not 0.5 <= main <= 2:
-        raise MeasurementError(f"the lowest pole lies at {main:.3g} f, not near f")
+        raise MeasurementError(f"the pole nearest f lies at {main:.3g} f, not near f")
+    if index + 1 == magnitudes.size:
+        raise MeasurementError(f"the fit of order {order} has no pole above the main one at {main:.3g} f")
+    second = magnitudes[index + 1] / f
     return main, second, poles, zeros, doublets, order, error
 
 

@@ -10,11 +10,11 @@ xmrc R VCAS XR VSS sg13_lv_nmos w=10u l=0.5u ng=2 $ two fingers of the output ca
 xmb R NB VSS VSS sg13_lv_nmos w=24u l=3u ng=4 $ four fingers of the P sink, 4 IDAC
 
 * output device and cascode
-xmo X R VSS VSS sg13_lv_nmos w=50u l=2u ng=25 $ 12.5 x MR, the extra finger returns 0.35 dB of the damper's gain in the high range
-xmc IOUT VCAS X VSS sg13_lv_nmos w=125u l=0.5u ng=25 $ one finger a finger of MO, wide for a low Vdsat since IOUT leaves about 0.4 V for two devices
+xmo X R VSS VSS sg13_lv_nmos w=52u l=2u ng=26 $ 13 x MR, the two extra fingers return 0.7 dB of the damper's gain in the high range
+xmc IOUT VCAS X VSS sg13_lv_nmos w=130u l=0.5u ng=26 $ one finger a finger of MO, wide for a low Vdsat since IOUT leaves about 0.4 V for two devices
 
-* standing source, 17 IDAC
+* standing source, 18 IDAC
 * MO carries 15.3 to 18.8 IDAC over the corners at the trimmed code, so the load sees the signal and a few uA of DC.
-xms IOUT VP VDD VDD sg13_lv_pmos w=255u l=3u ng=17 $ 17 PMOS units
+xms IOUT VP VDD VDD sg13_lv_pmos w=270u l=3u ng=18 $ 18 PMOS units
 
 .ends linquad_out

@@ -113,6 +113,15 @@ def test_pole_apart_from_its_zero_counts():
     assert second == pytest.approx(4.0, rel=TIGHT)
 
 
+def test_pole_below_the_main_one_is_not_the_main_one():
+    frequencies = band()
+    transfer = chain(frequencies, (1.24, 17.4), doublets=[(0.243, 0.268)])
+    main, second, *_ = poles.pole_ratios(frequencies, transfer, F)
+    print(f"damper pair at 0.243 and 0.268: main {main:.5f} f, second {second:.5f} f")
+    assert main == pytest.approx(1.24, rel=TIGHT)
+    assert second == pytest.approx(17.4, rel=TIGHT)
+
+
 def test_right_half_plane_zero_does_not_hide_the_main_pole():
     frequencies = band()
     main, second, *_ = poles.pole_ratios(frequencies, chain(frequencies, (1.0, 22.0), zero_ratio=1.02), F)
@@ -142,6 +151,12 @@ def test_main_pole_far_from_f():
     frequencies = band()
     with pytest.raises(MeasurementError, match="not near f"):
         poles.pole_ratios(frequencies, chain(frequencies, (0.2, 22.0)), F)
+
+
+def test_no_pole_above_the_main_one():
+    frequencies = band()
+    with pytest.raises(MeasurementError, match="no pole above"):
+        poles.pole_ratios(frequencies, chain(frequencies, (0.1, 1.0)), F)
 
 
 def test_noise_has_no_fit():
