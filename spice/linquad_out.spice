@@ -14,7 +14,7 @@ xmo X R VSS VSS sg13_lv_nmos w=52u l=2u ng=26 $ 13 x MR, the two extra fingers r
 xmc IOUT VCAS X VSS sg13_lv_nmos w=130u l=0.5u ng=26 $ one finger a finger of MO, wide for a low Vdsat since IOUT leaves about 0.4 V for two devices
 
 * standing source, 18 IDAC
-* MO carries 15.3 to 18.8 IDAC over the corners at the trimmed code, so the load sees the signal and a few uA of DC.
+* MO carries 15.9 to 19.5 IDAC over the corners at the trimmed code, so the load sees the signal and a few uA of DC.
 xms IOUT VP VDD VDD sg13_lv_pmos w=270u l=3u ng=18 $ 18 PMOS units
 
 .ends linquad_out

@@ -20,7 +20,7 @@ The datasheet for a platform team that drops the macro in is `doc/datasheet.md`.
 
 The core and the capacitor bank are drawn (`layout/linquad_core.py`), and every row is judged with both simulated from their C-only extraction. The DAC, bias, output, damper and drivers are still schematics, with estimated wire loads between the blocks. `signoff run signoff/linquad.toml` ends SIGNOFF PASS, and `signoff run signoff/linquad_core.toml` ends SIGNOFF PASS for the drawn cells (DRC, LVS, the kit-rule rows and the core alone). The datasheet (`doc/datasheet.md`) gives every figure of that run by corner and range, with the bench that made it, and the crossings of the specification's ranges are in `doc/crossings.rst`.
 
-The stretch rows that miss are printed by every run and gate nothing: the largest code step (about 6 degrees against 3), one trim held from -40 to 85 °C, and the supply of the VDD pin plus IREF at typ (102.5 µA against the 100 µA goal). The supply row of the specification counts the VDD pin alone.
+The stretch rows that miss are printed by every run and gate nothing: the largest code step (about 6 degrees against 3), one trim held from -40 to 85 °C, and the supply of the VDD pin plus IREF at typ (104.3 µA against the 100 µA goal). The supply row of the specification counts the VDD pin alone.
 
 ![linquad_core](doc/linquad_core.png)
 

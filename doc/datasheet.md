@@ -6,7 +6,7 @@ The macro needs a 10 µA reference sunk into IREF and a supply. Its own bias com
 
 ## Operation
 
-IIN is the low-impedance node P of a current-mode MOS-C all-pass. M1 (gate Q, source P) and M2 (gate P, drain Q) form a flipped voltage follower with the capacitor C' between Q and P, so the voltage at Q follows the input current with the transfer (1 - sC'/gm)/(1 + sC'/gm). M3 copies V(Q) into an NMOS mirror whose output sinks from IOUT against a PMOS standing source. The output current is therefore the input current with a lag of 2 atan(ωC'/gm), which is 90 degrees at ω = gm/C'. In the high range a damper, a series RC of four MIM units and 62 kΩ from Q to VSS, is switched in with RANGE. It costs about 0.5 dB of gain and keeps the second harmonic that the source's 2 pF raises at Q within the THD limit (see Distortion).
+IIN is the low-impedance node P of a current-mode MOS-C all-pass. M1 (gate Q, source P) and M2 (gate P, drain Q) form a flipped voltage follower with the capacitor C' between Q and P, so the voltage at Q follows the input current with the transfer (1 - sC'/gm)/(1 + sC'/gm). M3 copies V(Q) into an NMOS mirror whose output sinks from IOUT against a PMOS standing source. The output current is therefore the input current with a lag of 2 atan(ωC'/gm), which is 90 degrees at ω = gm/C'. In the high range a damper, a series RC of four MIM units and 47 kΩ from Q to VSS, is switched in with RANGE. It costs about 0.8 dB of gain and keeps the second harmonic that the source's 2 pF raises at Q within the THD limit (see Distortion).
 
 RANGE switches C' between Cu alone and Cu with the switched section, and CODE sets the core current, which moves gm over a span of 3.1 in current (see Design parameters). The DAC's cells return through one NMOS cascode, so their current does not follow VDD. The largest step between neighbouring codes is 5.75 to 6.15 degrees, depending on the corner (steps bench), so the trim lands within about half a step of 90 degrees.
 
@@ -21,8 +21,8 @@ You trim the macro at power-up by pulsing `start` on `linquad_trim`. The control
 | DAC | IDAC = 10 µA / 72 × (7 + CODE), cells of 1/25 µm behind one 4/1 µm NMOS cascode |
 | Branch current at typ | I = 12 IDAC, measured 1.67 µA × (7 + CODE) |
 | PMOS mirror unit | one finger of 15/3 µm |
-| Output | split sink of 4 IDAC at R, MR with its own cascode, MO = 12.5 × MR, standing PMOS source of 17 IDAC at IOUT |
-| Damper, high range only | four 35.9 µm MIM units (about 7.7 pF) and 62 kΩ of rppd in series from Q to VSS, NMOS switch 1/0.13 µm |
+| Output | split sink of 4 IDAC at R, MR with its own cascode, MO = 13 × MR, standing PMOS source of 18 IDAC at IOUT |
+| Damper, high range only | four 35.9 µm MIM units (about 7.7 pF) and 47 kΩ of rppd in series from Q to VSS, NMOS switch 1/0.13 µm |
 | Range switch | NMOS 100/0.13 µm in ten fingers between the section's bottom plates and IIN |
 
 C' is the capacitance between Q and P of the extracted bank at f. It is taken from the bank's admittances at code 8 that the model bench writes (`blocks0_8_*.txt` and `blocks1_8_*.txt` of `signoff sim signoff/linquad.toml model --corner typ`), with the model bench's own formula for its bank term. The C' that the model bench prints adds the core's own 0.2 to 0.3 pF between Q and P.
@@ -52,25 +52,25 @@ Every figure in the table comes from `signoff run signoff/linquad.toml`, from th
 | Parameter | Limit | typ | slow | fast | slow_hot | fast_cold | Bench |
 | --- | --- | --- | --- | --- | --- | --- | --- |
 | Trimmed code | 0 to 15 | 6 / 6 | 4 / 4 | 7 / 8 | 13 / 14 | 0 / 1 | trim |
-| Lag at f, AC, deg | 86 to 94 | 88.80 / 90.23 | 89.06 / 89.92 | 89.22 / 88.69 | 90.09 / 89.15 | 91.59 / 88.45 | trim |
-| Lag at f, whole-chain transient, deg | 86 to 94 | 88.80 / 90.21 | 89.07 / 89.80 | 89.23 / 88.70 | 90.10 / 89.12 | 91.62 / 88.44 | trim |
-| Gain at f, dB | ±1.5 | -0.11 / -0.41 | -0.69 / -0.89 | 0.18 / -0.18 | -0.05 / -0.24 | -0.46 / -0.81 | trim |
-| Magnitude ripple, f/5 to 3f, dB | ≤ 1.5 | 0.17 / 0.33 | 0.21 / 0.44 | 0.13 / 0.33 | 0.13 / 0.36 | 0.36 / 0.42 | trim |
-| THD at f, 1 µA peak, % | ≤ 1 | 0.47 / 0.54 | 0.57 / 0.76 | 0.42 / 0.43 | 0.29 / 0.34 | 0.92 / 0.88 | trim |
-| Supply current at the VDD pin, µA | ≤ 100 at typ | 92.5 / 92.5 | 77.2 / 77.2 | 100.7 / 107.7 | 140.0 / 146.8 | 50.9 / 57.9 | trim |
-| Supply current with IREF, µA | ≤ 100 at typ (stretch) | 102.5 / 102.5 | 87.2 / 87.2 | 110.6 / 117.6 | 150.0 / 156.8 | 60.8 / 67.9 | trim |
-| Lag shift over 1.08 to 1.32 V at the trimmed code, deg | ≤ 1 | 0.52 / 0.56 | 0.81 / 0.88 | 0.38 / 0.41 | 0.44 / 0.50 | 0.78 / 0.83 | supply |
-| DC into the load, µA | ±5 | -0.56 / -0.56 | 2.55 / 2.56 | -3.52 / -3.78 | -2.38 / -2.51 | 0.49 / 0.53 | trim |
-| Core branch current, µA | | 21.8 / 21.8 | 18.0 / 18.0 | 23.8 / 25.4 | 32.8 / 34.3 | 11.9 / 13.6 | trim |
-| Second pole over f, source's 2 pF out | ≥ 10 | 76.2 / 18.7 | 77.2 / 19.6 | 67.7 / 17.6 | 74.8 / 19.1 | 66.0 / 18.6 | poles |
-| Phase margin of the core loop, codes 0, 8, 15, deg | ≥ 45 | 95.9 | 96.3 | 96.3 | 98.7 | 93.4 | stability |
-| Largest step between adjacent codes, deg | ≤ 3 (stretch) | 6.03 | 5.77 | 6.15 | 5.76 | 5.75 | steps |
-| Settling after a RANGE edge, codes 0 and 15, µs | ≤ 10 | 4.10 | 4.51 | 3.66 | 5.29 | 3.10 | range_edge |
+| Lag at f, AC, deg | 86 to 94 | 88.85 / 90.54 | 89.12 / 90.16 | 89.27 / 89.14 | 90.15 / 89.37 | 91.65 / 88.93 | trim |
+| Lag at f, whole-chain transient, deg | 86 to 94 | 88.86 / 90.55 | 89.13 / 90.09 | 89.28 / 89.15 | 90.16 / 89.37 | 91.67 / 88.94 | trim |
+| Gain at f, dB | ±1.5 | 0.23 / -0.23 | -0.35 / -0.69 | 0.51 / -0.03 | 0.29 / -0.05 | -0.12 / -0.66 | trim |
+| Magnitude ripple, f/5 to 3f, dB | ≤ 1.5 | 0.16 / 0.27 | 0.20 / 0.39 | 0.13 / 0.36 | 0.12 / 0.32 | 0.36 / 0.32 | trim |
+| THD at f, 1 µA peak, % | ≤ 1 | 0.47 / 0.51 | 0.57 / 0.68 | 0.42 / 0.41 | 0.29 / 0.30 | 0.92 / 0.83 | trim |
+| Supply current at the VDD pin, µA | ≤ 100 at typ | 94.3 / 94.3 | 78.8 / 78.8 | 102.7 / 109.8 | 142.8 / 149.7 | 51.9 / 59.1 | trim |
+| Supply current with IREF, µA | ≤ 100 at typ (stretch) | 104.3 / 104.3 | 88.7 / 88.7 | 112.6 / 119.8 | 152.7 / 159.7 | 61.8 / 69.1 | trim |
+| Lag shift over 1.08 to 1.32 V at the trimmed code, deg | ≤ 1 | 0.52 / 0.55 | 0.82 / 0.87 | 0.38 / 0.40 | 0.45 / 0.50 | 0.78 / 0.82 | supply |
+| DC into the load, µA | ±5 | -0.00 / -0.00 | 3.14 / 3.15 | -3.03 / -3.25 | -1.58 / -1.69 | 0.83 / 0.92 | trim |
+| Core branch current, µA |  | 21.8 / 21.8 | 18.0 / 18.0 | 23.8 / 25.4 | 32.8 / 34.3 | 11.9 / 13.6 | trim |
+| Second pole over f, source's 2 pF out | ≥ 10 | 71.5 / 17.9 | 74.8 / 19.0 | 66.7 / 16.6 | 72.3 / 18.4 | 64.9 / 17.6 | poles |
+| Phase margin of the core loop, codes 0, 8, 15, deg | ≥ 45 | 96.8 | 96.9 | 97.4 | 99.6 | 94.2 | stability |
+| Largest step between adjacent codes, deg | ≤ 3 (stretch) | 6.03 | 5.77 | 6.15 | 5.75 | 5.76 | steps |
+| Settling after a RANGE edge, codes 0 and 15, µs | ≤ 10 | 4.10 | 4.51 | 3.66 | 5.28 | 3.09 | range_edge |
 | Range switch on-resistance, Ω | ≤ 100 | 19.4 | 79.5 | 11.6 | 51.3 | 10.6 | switch |
-| MO and its cascode above Vdsat, codes 0 and 15, mV | ≥ 0 | 17.3 / 72.1 | 17.0 / 143 | 17.2 / 10.1 | 24.6 / 9.61 | 8.97 / 143 | op |
-| Model lag minus netlist lag at code 8, deg | ≤ 2 | 0.79 / 0.22 | 0.76 / 0.02 | 0.81 / 0.40 | 0.86 / 0.33 | 0.72 / 0.16 | model |
+| MO and its cascode above Vdsat, codes 0 and 15, mV | ≥ 0 | 17.3 / 73.8 | 17.1 / 145 | 17.2 / 11.6 | 24.6 / 11.2 | 8.99 / 145 | op |
+| Model lag minus netlist lag at code 8, deg | ≤ 2 | 0.79 / 0.25 | 0.76 / 0.06 | 0.80 / 0.43 | 0.86 / 0.35 | 0.72 / 0.19 | model |
 
-The limits of the lag, ripple, THD, supply, phase sigma, loop stability and model rows are the specification's. The gain, load DC, supply shift, second pole, RANGE settling, headroom and switch rows are the project's own. The supply row of the specification reads the VDD pin alone, and applies at the typical corner. The 10 µA that the macro sinks at IREF flows through it too, which the row with IREF adds (a stretch row with the 100 µA goal, missed by 2.5 µA). For the MO row the first figure is MO at code 0 and the second its cascode at code 15. The largest code step misses its 3-degree stretch row at every corner, because near the trim point one code moves gm by about 7 %.
+The limits of the lag, ripple, THD, supply, phase sigma, loop stability and model rows are the specification's. The gain, load DC, supply shift, second pole, RANGE settling, headroom and switch rows are the project's own. The supply row of the specification reads the VDD pin alone, and applies at the typical corner. The 10 µA that the macro sinks at IREF flows through it too, which the row with IREF adds (a stretch row with the 100 µA goal, missed by 4.3 µA). For the MO row the first figure is MO at code 0 and the second its cascode at code 15. The largest code step misses its 3-degree stretch row at every corner, because near the trim point one code moves gm by about 7 %.
 
 ## Phase error before and after trim
 
@@ -78,13 +78,13 @@ The phase error is the lag at f minus 90 degrees, positive for too much lag. Bef
 
 | Corner | Before trim, code 8, deg | After trim, deg |
 | --- | --- | --- |
-| typ | -6.50 / -5.55 | -1.20 / +0.23 |
-| slow | -12.09 / -12.08 | -0.94 / -0.08 |
-| fast | -3.36 / -1.31 | -0.78 / -1.31 |
-| slow_hot | +10.67 / +12.80 | +0.09 / -0.85 |
-| fast_cold | -25.80 / -25.35 | +1.59 / -1.55 |
+| typ | -6.44 / -5.23 | -1.15 / +0.54 |
+| slow | -12.03 / -11.85 | -0.88 / +0.16 |
+| fast | -3.30 / -0.86 | -0.73 / -0.86 |
+| slow_hot | +10.73 / +13.01 | +0.15 / -0.63 |
+| fast_cold | -25.74 / -24.95 | +1.65 / -1.07 |
 
-The trim window is centred on the corners rather than on mid code, so fast_cold trims to code 0 or 1 and slow_hot to code 13 or 14. A part would run out of codes only if its lag lay 5.6 degrees below the fast_cold curve (low range, code 0 at 91.59 degrees) or 7.4 degrees above the slow_hot curve (low range, code 15 at 86.64 degrees). The phase sigma below is about 0.4 degree.
+The trim window is centred on the corners rather than on mid code, so fast_cold trims to code 0 or 1 and slow_hot to code 13 or 14. A part would run out of codes only if its lag lay 5.65 degrees below the fast_cold curve (low range, code 0 at 91.65 degrees) or 7.3 degrees above the slow_hot curve (low range, code 15 at 86.70 degrees). The phase sigma below is about 0.4 degree.
 
 ![Lag at f against code](lag_code.png)
 
@@ -96,7 +96,7 @@ Magnitude and lag against frequency at the trimmed code and the five corners, fr
 
 ## DC current into the load
 
-The standing source carries the quiescent current of the output device from VDD, so the load sees only the difference. At the trimmed code the mean load current lies between -3.78 and +2.56 µA over the corners (trim bench). Over 40 fixed-seed mismatch samples at the slow corner and code 8, it has a mean of 2.73 µA, a sigma of 0.66 µA and a largest value of 3.68 µA (mismatch bench). A demodulator with a duty-cycle error leaks that error times this DC into its result.
+The standing source carries the quiescent current of the output device from VDD, so the load sees only the difference. At the trimmed code the mean load current lies between -3.25 and +3.15 µA over the corners (trim bench). Over 40 fixed-seed mismatch samples at the slow corner and code 8, it has a mean of 3.50 µA, a sigma of 0.69 µA and a largest value of 5.14 µA (mismatch bench). The project's row of ±5 µA holds the nominal circuit at the trimmed code. A demodulator with a duty-cycle error leaks that error times this DC into its result.
 
 ## Mismatch
 
@@ -108,7 +108,7 @@ Lag at f and code 8 over the 40 mismatch samples at the slow corner, from the mi
 
 ## Temperature
 
-The pole gm/C' moves with temperature at a fixed code by 0.19 to 0.20 degree per °C. With the code trimmed at the typical corner and 27 °C (code 6 in both ranges), the lag reaches 76.09 / 76.53 degrees at -40 °C and 99.36 / 102.03 degrees at 85 °C (drift bench). One trim therefore holds 90 ± 4 degrees from 12.2 to 55.1 °C in the low range and from 6.6 to 45.3 °C in the high range, that is from 12.2 to 45.3 °C in both. You must trim again when the die temperature leaves that window, which the controller does on every start.
+The pole gm/C' moves with temperature at a fixed code by 0.19 to 0.20 degree per °C. With the code trimmed at the typical corner and 27 °C (code 6 in both ranges), the lag reaches 76.15 / 76.84 degrees at -40 °C and 99.42 / 102.35 degrees at 85 °C (drift bench). One trim therefore holds 90 ± 4 degrees from 11.9 to 54.7 °C in the low range and from 5.0 to 43.8 °C in the high range, that is from 11.9 to 43.8 °C in both. You must trim again when the die temperature leaves that window, which the controller does on every start.
 
 ![Lag against temperature at a fixed code](drift.png)
 
@@ -116,17 +116,17 @@ Lag at f against temperature at typ with the code trimmed at 27 °C, from the dr
 
 ## Supply
 
-A code trimmed at a corner's own supply holds the lag within 0.88 degree from 1.08 to 1.32 V at every corner, in both ranges (supply bench, largest at slow in the high range). The DAC's cascode holds IDAC within 0.3 % over that range. The rest comes from the Q source, whose drain sits at V(Q) while its diode sees one VSG, and from M1, whose drain is VDD. Unlike the temperature window, the supply window therefore covers the whole specified range, and a trim at any supply holds at any other.
+A code trimmed at a corner's own supply holds the lag within 0.87 degree from 1.08 to 1.32 V at every corner, in both ranges (supply bench, largest at slow in the high range). The DAC's cascode holds IDAC within 0.3 % over that range. The rest comes from the Q source, whose drain sits at V(Q) while its diode sees one VSG, and from M1, whose drain is VDD. Unlike the temperature window, the supply window therefore covers the whole specified range, and a trim at any supply holds at any other.
 
-The supply row of the specification counts the current at the VDD pin: 92.5 µA at typ and code 6, in both ranges (trim bench). The reference current that the macro sinks at IREF, 9.97 µA from the fixture's 10 µA source, also flows through the macro, which makes 102.5 µA in all. Code 7, one step above the trim, would draw about 99 µA at the VDD pin.
+The supply row of the specification counts the current at the VDD pin: 94.3 µA at typ and code 6, in both ranges (trim bench). The reference current that the macro sinks at IREF, 9.97 µA from the fixture's 10 µA source, also flows through the macro, which makes 104.3 µA in all. Code 7, one step above the trim, would draw about 101 µA at the VDD pin, so a part that trims one code above typ's at the typical corner would exceed the row.
 
 ## Distortion
 
-THD is a second harmonic almost entirely, and it goes as the peak input over the branch current, so it is largest where fast_cold trims to the bottom of the DAC. In the high range the source's 2 pF is a tenth of C', against a fortieth in the low range, and it raises the part of the harmonic at Q that lies in quadrature with the fundamental. The damper takes about 16 µS from Q at 2 MHz to lower it. At ff, -40 °C and 1.08 V, the least supply at the fastest and coldest corner, THD at the trimmed code lies within 0.79 to 0.94 % over 40 fixed-seed mismatch samples (thd bench), against the 1 % limit. The low range at code 0 (11.9 µA) sets the worst figures there, and the damper does not act in the low range.
+THD is a second harmonic almost entirely, and it goes as the peak input over the branch current, so it is largest where fast_cold trims to the bottom of the DAC. In the high range the source's 2 pF is a tenth of C', against a fortieth in the low range, and it raises the part of the harmonic at Q that lies in quadrature with the fundamental. The damper takes about 20 µS from Q at 2 MHz to lower it. At ff, -40 °C and 1.08 V, the least supply at the fastest and coldest corner, THD at the trimmed code lies within 0.79 to 0.93 % over 40 fixed-seed mismatch samples (thd bench), against the 1 % limit. The low range at code 0 (11.8 µA) sets the worst figures there, and the damper does not act in the low range. At the crossing of ss transistors, -40 °C and 1.08 V with bcs passives, where C' is smallest, the high range trims to code 1 above 90 degrees and distorts 0.92 % (`doc/crossings.rst`).
 
 ## Poles, stability and RANGE edges
 
-The second pole of the chain, with the source's 2 pF taken out, lies at 17.6 f or more (high range, fast corner). It is the output mirror's pole at R. With the source's 2 pF in, the input forms its own pole at 6.9 to 8.4 f in the high range, which the ripple figures include. The damper adds a pole and a zero near 0.2 f in the high range, less than 10 % apart, which the pole fit treats as a doublet. The loop of M2, Q, M1 and P has a phase margin of 93.4 degrees or more at codes 0, 8 and 15 in both ranges (stability bench, Tian's method).
+The second pole of the chain, with the source's 2 pF taken out, lies at 16.6 f or more (high range, fast corner). It is the output mirror's pole at R. With the source's 2 pF in, the input forms its own pole at 7.0 to 8.6 f in the high range, which the ripple figures include. The damper adds a pole and a zero near 0.2 f in the high range, up to about 10 % apart, whose effect in the band the ripple figures include. The loop of M2, Q, M1 and P has a phase margin of 94.2 degrees or more at codes 0, 8 and 15 in both ranges (stability bench, Tian's method).
 
 After a RANGE edge, V(IIN) and V(Q) settle within 0.5 mV in at most 5.3 µs (range_edge bench). The edge from 1 to 0 is the slow one, because Cu's charge spreads over the whole bank and M1 briefly cuts off. On the edge from 0 to 1 the damper's capacitor, which has followed Q while it was off, discharges into Q through its resistor. The controller ignores the demodulator for 12.8 µs after each edge.
 
@@ -163,7 +163,7 @@ The controller's testbench (`benches/logic/`, Icarus) returns err late with the 
 
 `model/linquad.va` is a Verilog-A model of the whole chain for OpenVAF, with the pin order of the macro. It solves the nodal equations at P, Q and R with ddt on the internal nodes: M1 and M2 with the conductance gP at P (gmb1, gds1 and the sink) and gQ at Q, C' between Q and P with Cp and Cq, M3 into the output mirror with Cr, and the output as the mirror ratio times the mirror's input current, less the output's DC current. Its parameters come from AC admittances of three block simulations at the same corner, held at the macro's operating point: the extracted core, the extracted bank, and the other blocks with their wire loads. gm and the conductances scale with the DAC current by exponents taken from the same block simulations at codes 0, 8 and 15.
 
-The model's lag differs from the extracted netlist's by 0.02 to 0.86 degree at code 8 (model bench), and by at most 1.18 degrees at any code. The damper sits in the block of the other blocks, so the model takes it as an admittance at f. The coupling through the bias lines (the DAC output and the NMOS reference line), which the model leaves out, was the largest part of the difference when it was last split up, before the damper. The model does not move charge when RANGE switches the capacitor, so RANGE transients are shown on the transistors only.
+The model's lag differs from the extracted netlist's by 0.06 to 0.86 degree at code 8 (model bench), and by at most 1.19 degrees at any code. The damper sits in the block of the other blocks, so the model takes it as an admittance at f. The coupling through the bias lines (the DAC output and the NMOS reference line), which the model leaves out, was the largest part of the difference when it was last split up, before the damper. The model does not move charge when RANGE switches the capacitor, so RANGE transients are shown on the transistors only.
 
 `make calibration` runs the whole power-up calibration on the model with the controller in Icarus, at every corner and range, and records the result in `doc/calibration.rst`. In its last run every trim ended on the code that the Python procedure picks from the model's own curve, with the model's lag at 88.5 to 92.0 degrees.
 
@@ -174,7 +174,7 @@ The model's lag differs from the extracted netlist's by 0.02 to 0.86 degree at c
 | linquad_core | 1,036.8 µm² (83.4 × 12.4 µm) | drawn |
 | linquad_capbank | 91,012 µm² (455.7 × 199.7 µm) | drawn |
 | DAC, bias, output, drivers | about 13,000 µm² | estimate, 2.5 times their 5,190 µm² of gate area |
-| Damper | about 5,300 µm² | four MIM units of 35.9 × 35.9 µm, the resistor and the switch, estimate |
+| Damper | about 5,250 µm² | four MIM units of 35.9 × 35.9 µm, the resistor and the switch, estimate |
 | linquad_trim | 5,104 µm² of cells, about 12,800 µm² placed | stock flow, at 40 % utilisation |
 
 The analog part of the macro therefore takes about 0.110 mm², most of it the 44 MIM units of the bank and the damper's four.
@@ -189,4 +189,4 @@ linquad_capbank as drawn by `make layout`, pictured by `make layout-png`, with i
 
 ## Limitations
 
-THD at fast_cold is 0.92 / 0.88 % against the 1 % limit, and at ff, -40 °C and 1.08 V it reaches 0.94 % over 40 mismatch samples. The low range at code 0 sets both. The largest code step of about 6 degrees misses the stretch row of 3 degrees, and one trim holds 90 ± 4 degrees only from 12.2 to 45.3 °C, so the controller must trim again when the die temperature leaves that window. The supply with IREF counted is 102.5 µA at typ, above the 100 µA goal. The figures of the schematic blocks include estimated wire loads only, and noise is not characterised.
+THD at fast_cold is 0.92 / 0.83 % against the 1 % limit, and at ff, -40 °C and 1.08 V it reaches 0.93 % over 40 mismatch samples. The low range at code 0 sets both. The largest code step of about 6 degrees misses the stretch row of 3 degrees, and one trim holds 90 ± 4 degrees only from 11.9 to 43.8 °C, so the controller must trim again when the die temperature leaves that window. The supply with IREF counted is 104.3 µA at typ, above the 100 µA goal, and the VDD pin alone leaves 5.7 µA to the row's limit. The figures of the schematic blocks include estimated wire loads only, and noise is not characterised.
