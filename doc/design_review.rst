@@ -21,13 +21,13 @@ Plan review
      - critical
      - Cu sized at the trim point, N0 = 7 for a current span of 3.1, and a section of 3.4 Cu so both ranges trim to the same code.
      - trim at slow_hot and fast_cold
-     - The trimmed codes are 6 / 6 at typ, 4 / 5 at slow, 7 / 7 at fast, 14 / 14 at slow_hot and 0 / 1 at fast_cold (low / high range). The lag after trim lies within 87.66 to 91.19 degrees at every corner. The window is used nearly from end to end, so fast_cold has no code to spare below it.
+     - The trimmed codes are 6 / 6 at typ, 4 / 4 at slow, 7 / 8 at fast, 13 / 14 at slow_hot and 0 / 1 at fast_cold (low / high range). The lag after trim lies within 88.85 to 91.65 degrees at every corner. The window is used nearly from end to end, so fast_cold has no code to spare below it.
    * - R2
      - The current floor contradicted the mid-code budget, which put fast_cold at code 0 with 77 to 82 degrees or the supply at 106 uA.
      - high
      - The floor is stated at the code fast_cold trims to (at least 12 uA), with about 22 uA at typical.
      - trim at fast_cold (ibranch_ua beside thd_pct) and trim at typ (idd_ua)
-     - 12.0 uA at fast_cold code 0, with 0.91 % THD against the 1 % limit (0.94 % in the high range at code 1). 90.2 uA of supply at typ code 6, with no DC drawn from the load (F1).
+     - 11.9 uA at fast_cold code 0, with 0.92 % THD against the 1 % limit (0.83 % in the high range at code 1). 94.3 uA of supply at typ code 6, with no DC drawn from the load (F1).
    * - R3
      - M1's body effect and the sink's conductance were missing from the core equation and the model.
      - high
@@ -187,13 +187,13 @@ The rebuilt output stage and bias of F1 were reviewed against the specification 
      - high
      - The DAC unit is a third of the old one, so the PMOS reference diode and every bias leg carry I/12 instead of I/4.
      - trim at typ (idd_ua), and the branch currents by code that it prints
-     - 90.2 uA at code 6. The branch current rises from 21.3 to 22.9 uA at code 7, so code 7 draws about 97 uA. The high range trims to code 6 at 90.81 degrees, 0.72 degree short of the point where code 7 would be taken.
+     - 94.3 uA at code 6 since the cascoded DAC and the damper's standing current (G1, G2). The branch current rises from 21.8 to 23.4 uA at code 7, so code 7 would draw about 101 uA. The high range trims to code 6 at 90.54 degrees, 0.97 degree short of the point where code 7 would be taken, so a part whose lag sits that far above nominal at typ exceeds the row.
    * - D2
      - THD at fast_cold had almost no margin: 0.956 % at the trimmed code 1 in the high range, and 1.141 % at code 0, which lies inside the phase window (93.6 degrees).
      - medium
      - Not fixed. The core itself distorts 1.10 % at V(Q) at that code, so no output stage that copies V(Q) brings code 0 under 1 %. Trials with less split current lowered the output's share only to 1.02 to 1.05 % at code 0. The trimmed codes meet the row.
      - trim at fast_cold (thd_pct)
-     - 0.91 % (low range, code 0) and 0.94 % (high range, code 1) at the trimmed codes. In the high range code 0 lags 93.44 degrees against 87.66 at code 1, so the trim keeps code 1 unless the lag at both codes falls by more than 0.55 degree.
+     - Superseded by G1. 0.92 % (low range, code 0) and 0.83 % (high range, code 1) at the trimmed codes. In the high range code 0 lags 94.70 degrees against 88.93 at code 1.
    * - D3
      - The gain spread under mismatch doubled, because MR's current is M3's less the split sink's. Sigma 0.141 dB at slow and code 8, worst sample -1.27 dB at the trimmed code.
      - low

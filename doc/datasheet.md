@@ -165,7 +165,7 @@ The controller's testbench (`benches/logic/`, Icarus) returns err late with the 
 
 The model's lag differs from the extracted netlist's by 0.06 to 0.86 degree at code 8 (model bench), and by at most 1.19 degrees at any code. The damper sits in the block of the other blocks, so the model takes it as an admittance at f. The coupling through the bias lines (the DAC output and the NMOS reference line), which the model leaves out, was the largest part of the difference when it was last split up, before the damper. The model does not move charge when RANGE switches the capacitor, so RANGE transients are shown on the transistors only.
 
-`make calibration` runs the whole power-up calibration on the model with the controller in Icarus, at every corner and range, and records the result in `doc/calibration.rst`. In its last run every trim ended on the code that the Python procedure picks from the model's own curve, with the model's lag at 88.5 to 92.0 degrees.
+`make calibration` runs the whole power-up calibration on the model with the controller in Icarus, at every corner and range, and records the result in `doc/calibration.rst`. In its last run all 11 runs passed: every trim ended on the code that the Python procedure picks from the model's own curve, with the model's lag at 88.7 to 92.5 degrees. The model's codes equal the netlist's in nine of the ten corner and range cases, and at slow_hot in the low range it trims to code 14 where the netlist trims to 13.
 
 ## Area
 
