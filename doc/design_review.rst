@@ -343,13 +343,13 @@ The built macro, with every row met on the extracted core and bank, was read and
      - low
      - Known-answer tests in ``tests/test_model.py``, ``tests/test_trim.py`` and ``tests/test_harden.py``, each with unequal values in both orders where a worst is picked and a garbled or missing input that must fail. The flow script counts antenna nets from the router's antenna report as violations. The model's code scaling now refuses a parameter that is not finite and positive.
      - unit tests
-     - 264 tests pass.
+     - 266 tests pass (``make unit`` in ``.ci/run``).
    * - G8
      - CI installed little of what it uses, and apt's ngspice is older than 45.
      - low
      - ``.ci/tools`` checks each tool and its version first (ngspice 45, OpenVAF, Icarus, Yosys with read_slang, OpenROAD, Magic, Netgen, KLayout's module, Python with pip, make and signoff), installs what apt and pip give at the right version, and stops with the tool, the version found and the version needed otherwise. It never takes ngspice from apt.
      - ``.ci/run`` on a clean clone with an empty HOME
-     - Passes, see the closing run of this change.
+     - ``.ci/run`` on a clean clone with an empty HOME ran every tool check, 266 unit tests and both sign-off runs, SIGNOFF PASS, in 12 minutes.
 
 Review of the supply and THD change
 -----------------------------------
