@@ -1,13 +1,9 @@
 # linquad second-pole bench
 
-import sys
-
 import numpy as np
 
-from . import measure, ngspice, trim
+from . import measure, trim
 from .measure import MeasurementError
-from .ngspice import SimulationError
-from .trim import TrimError
 
 ITERATIONS = 30
 TOLERANCE = 1e-4
@@ -264,13 +260,7 @@ def figure(name, value):
 
 
 def main():
-    try:
-        corner = trim.Corner()
-        ngspice.write_spiceinit(corner.folder)
-        for range_ in trim.FREQUENCIES:
-            poles_range(corner, range_)
-    except (TrimError, SimulationError, MeasurementError) as error:
-        sys.exit(f"poles: failed: {error}")
+    trim.run_ranges("poles", poles_range)
 
 
 if __name__ == "__main__":

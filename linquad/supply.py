@@ -1,10 +1,6 @@
 # linquad supply shift bench
 
-import sys
-
-from . import measure, ngspice, trim
-from .measure import MeasurementError
-from .ngspice import SimulationError
+from . import measure, trim
 from .trim import TrimError
 
 SUPPLIES = (1.08, 1.32)
@@ -70,13 +66,7 @@ def shift_range(corner, range_):
 
 
 def main():
-    try:
-        corner = trim.Corner()
-        ngspice.write_spiceinit(corner.folder)
-        for range_ in trim.FREQUENCIES:
-            shift_range(corner, range_)
-    except (TrimError, SimulationError, MeasurementError) as error:
-        sys.exit(f"supply: failed: {error}")
+    trim.run_ranges("supply", shift_range)
 
 
 if __name__ == "__main__":

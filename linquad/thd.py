@@ -1,11 +1,6 @@
 # linquad short THD bench
 
-import sys
-
-from . import measure, ngspice, trim
-from .measure import MeasurementError
-from .ngspice import SimulationError
-from .trim import TrimError
+from . import measure, trim
 
 
 def progress(text):
@@ -31,13 +26,7 @@ def thd_range(corner, range_):
 
 
 def main():
-    try:
-        corner = trim.Corner()
-        ngspice.write_spiceinit(corner.folder)
-        for range_ in trim.FREQUENCIES:
-            thd_range(corner, range_)
-    except (TrimError, SimulationError, MeasurementError) as error:
-        sys.exit(f"thd: failed: {error}")
+    trim.run_ranges("thd", thd_range)
 
 
 if __name__ == "__main__":

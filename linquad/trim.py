@@ -221,14 +221,19 @@ def trim_range(corner, range_):
     figure("ibranch_ua", 1e6 * branch)
 
 
-def main():
+def run_ranges(name, per_range):
+    """Run per_range(corner, range_) for both ranges at the sign-off tool's corner, exiting non-zero on a failure."""
     try:
         corner = Corner()
         ngspice.write_spiceinit(corner.folder)
         for range_ in FREQUENCIES:
-            trim_range(corner, range_)
+            per_range(corner, range_)
     except (TrimError, SimulationError, MeasurementError) as error:
-        sys.exit(f"trim: failed: {error}")
+        sys.exit(f"{name}: failed: {error}")
+
+
+def main():
+    run_ranges("trim", trim_range)
 
 
 if __name__ == "__main__":
