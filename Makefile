@@ -2,7 +2,17 @@
 
 CONFIG := signoff/linquad.toml
 CORE_CONFIG := signoff/linquad_core.toml
-PYTHON ?= python3
+
+# Python environment
+# The distribution's python3 refuses pip, so the packages go into a virtual environment under build/, made by the
+# python3 that .ci/tools checked. Its bin/ comes first in PATH for every recipe, so the command benches that signoff
+# starts as "python3 -m ..." run in it too.
+SYSTEM_PYTHON := $(shell command -v python3)
+VENV := build/venv
+PYTHON := $(CURDIR)/$(VENV)/bin/python3
+PACKAGES := numpy pytest 'klayout>=0.30'
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
 TRIM_RUN := build/trim
 PLOTS_RUN := build/plots
@@ -18,9 +28,14 @@ help:
 	@echo "make TARGET, where TARGET is one of:"
 	@awk '/^# / && !text { text = substr($$0, 3) } /^[a-z][a-z-]*:/ && text { sub(/:.*/, ""); printf "  %-12s %s\n", $$0, text } !/^# / { text = "" }' $(firstword $(MAKEFILE_LIST))
 
-# install the Python packages that the benches and tests import
-deps:
-	$(PYTHON) -m pip install --no-cache-dir --quiet numpy pytest klayout
+# install the Python packages that the benches and tests import into build/venv
+deps: $(VENV)/installed
+
+$(VENV)/installed:
+	@test -n "$(SYSTEM_PYTHON)" || { echo "deps: no python3 in PATH"; exit 1; }
+	$(SYSTEM_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install --no-cache-dir --quiet $(PACKAGES)
+	@echo "$(PACKAGES)" > $@
 
 # trim bench at the typical corner, both ranges, showing its progress
 # Follow the bench's own log while signoff sim runs, because signoff prints only when the run ends.
@@ -42,7 +57,7 @@ unit: deps
 	$(PYTHON) -m pytest -v tests
 
 # pending rows, then signoff run of both configurations
-signoff: layout
+signoff: deps layout
 	@echo "pending rows:"
 	@cat signoff/pending
 	signoff run $(CORE_CONFIG)
@@ -59,19 +74,18 @@ build/model/linquad.osdi: model/linquad.va
 
 # trim bench at every corner, while designing
 # Leave out --corner, so that each row is judged at its own corners (the supply row at typ alone).
-corners: layout
+corners: deps layout
 	signoff sim $(CONFIG) trim -j 2 --out build/corners
 
 .PHONY: layout layout-png
-KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 # draw the core and the capacitor bank into build/gds
-layout:
-	$(KLAYOUT_PYTHON) layout/linquad_core.py
+layout: deps
+	$(PYTHON) layout/linquad_core.py
 
 # pictures of the drawn cells for the documents
 layout-png: layout
-	$(KLAYOUT_PYTHON) layout/linquad_core.py --png
+	$(PYTHON) layout/linquad_core.py --png
 
 .PHONY: plots
 
@@ -89,19 +103,19 @@ clean:
 .PHONY: crossings
 
 # shortest benches at the crossings of the specification's ranges, outside CI
-crossings:
+crossings: deps layout
 	$(PYTHON) -m linquad.crossings
 
 .PHONY: kit-rules
 
 # LU.b and wide-metal spacing on the drawn core and bank
-kit-rules:
+kit-rules: deps layout
 	$(PYTHON) layout/kit_rules.py --check build/gds/linquad_core.gds build/gds/linquad_capbank.gds
 
 .PHONY: flow
 
 # trim controller through the stock OpenROAD flow, on two cores
-flow:
+flow: deps
 	$(PYTHON) flow/harden.py
 
 .PHONY: calibration

@@ -178,6 +178,29 @@ def transient(corner, range_, frequency, code):
     return measure.read_wrdata(paths["tran"], 4)
 
 
+def next_code(code):
+    """Return the code above code, or code 15 itself at the top."""
+    return min(code + 1, CODES[-1])
+
+
+def pin_supply_ua(path):
+    """Return the current drawn from VDD in uA from a wrdata file of i(vdd), which ngspice gives negative."""
+    _, supply = measure.read_wrdata(path, 1)
+    if supply.size != 1:
+        raise TrimError(f"{Path(path).name}: {supply.size} points where one operating point gives one")
+    return -1e6 * float(supply[0])
+
+
+def supply_at(corner, range_, code):
+    """Return the VDD pin current in uA by operating point at code, once the CODE pins are seen to carry it."""
+    control = [*OPERATING_POINT, "wrdata {idd} i(vdd)"]
+    params = {"range": range_, "f_sig": f"{FREQUENCIES[range_]:g}", "code": code}
+    paths = corner.simulate(f"supply{range_}", f"VDD pin current, range {range_}, code {code}", params, control,
+                            ["op", "idd"])
+    corner.operating_point(paths["op"], code)
+    return pin_supply_ua(paths["idd"])
+
+
 def supply_ua(time, supply, frequency):
     """Mean current drawn from VDD in uA, from i(vdd), which ngspice gives negative for a drawn current."""
     return -1e6 * measure.average(time, supply, frequency, MEASURED_CYCLES)
@@ -215,6 +238,12 @@ def trim_range(corner, range_):
     figure("idd_ua", supply_ua(time, supply, frequency))
     figure("idd_total_ua", total_supply_ua(time, supply, reference, frequency))
     figure("load_dc_ua", 1e6 * measure.average(time, load, frequency, MEASURED_CYCLES))
+
+    # take the VDD pin at the next code, where a part near the code boundary may trim
+    above = next_code(code)
+    progress(f"range {range_}, VDD pin current by operating point at code {above}")
+    figure("next_code", above)
+    figure("idd_next_ua", supply_at(corner, range_, above))
 
     # report the core branch
     progress(f"range {range_}, branch current at code {code}")
