@@ -4,6 +4,7 @@ import re
 import subprocess
 import sys
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).absolute().parent.parent
@@ -11,6 +12,14 @@ CONFIG = "benches/crossings.toml"
 SIGNOFF_CONFIG = "signoff/linquad.toml"
 LIMITS = "signoff/linquad.limits.toml"
 BENCHES = ("trim", "supply", "op", "switch", "stability")
+
+# The thd bench's row draws 40 mismatch samples. Where the resistor and capacitor corners part, the damper's rppd
+# moves the high range's THD, so the row is run and judged at those crossings too, on SAMPLE_JOBS cores.
+SAMPLED = {"thd": ("ss_split_cold", "ff_split_cold", "ss_split_hot", "ff_split_hot")}
+SAMPLE_JOBS = 6
+
+# The single runs go on PLAIN_JOBS at a time, each on one core and in its own folder
+PLAIN_JOBS = 6
 OUTPUT = ROOT / "build/crossings"
 
 
@@ -67,12 +76,18 @@ def read_table(path):
     return rows
 
 
-def run_bench(bench, corner, names):
-    """Run one bench at one crossing, and return its trimmed codes and its rows as (name, limit, worst, unit, status)."""
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner]
+def run_bench(bench, corner, names, sampled=False):
+    """Run one bench at one crossing, and return its trimmed codes and its rows as (name, limit, worst, unit, status).
+
+    A sampled bench runs every sample of its rows on SAMPLE_JOBS cores and is judged at the crossing whatever
+    corners its rows name, and its worst figure is followed by the least one.
+    """
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", str(SAMPLE_JOBS if sampled else 1)]
     progress(" ".join(command))
     log = OUTPUT / f"{bench}.{corner}.log"
-    table_path = ROOT / f"build/signoff/crossings.sim.{bench}/spec/table.md"
+    folder = OUTPUT / "runs" / f"{bench}.{corner}"
+    command += ["--out", str(folder)]
+    table_path = folder / "spec/table.md"
     table_path.unlink(missing_ok=True)
     with open(log, "w") as file:
         done = subprocess.run(command, cwd=ROOT, stdout=file, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
@@ -80,7 +95,7 @@ def run_bench(bench, corner, names):
     codes = None
     for line in text.splitlines():
         if line.startswith("row "):
-            progress(f"  {line}")
+            progress(f"{bench} at {corner}: {line}")
         if line.startswith(f"{bench} {corner}:"):
             found = re.search(r"\bcode=([0-9.]+)", line)
             codes = found.group(1) if found else None
@@ -91,21 +106,32 @@ def run_bench(bench, corner, names):
     table = read_table(table_path)
     rows, judged = [], []
     for row in table:
-        if row["Where"] not in (corner, ""):
+        if row["Where"] not in (corner, "") and not (sampled and row["Where"].startswith(f"{corner} ")):
             raise CrossingError(f"{bench} at {corner}: the table names corner {row['Where']}")
         if row["Row"] not in names:
             raise CrossingError(f"{bench} at {corner}: no row is described as {row['Row']!r}")
         name, corners = names[row["Row"]]
         status = row["Status"]
         judged.append(status)
-        if corners is not None and corner not in corners and not status.startswith("not measured"):
+        if corners is not None and corner not in corners and not sampled and not status.startswith("not measured"):
             status = f"not applicable, the row holds at {', '.join(corners)} only"
-        rows.append((name, row["Limit"], row["Worst"], row["Unit"], status))
+        worst = f"{row['Worst']} (least {row['Least']})" if sampled else row["Worst"]
+        rows.append((name, row["Limit"], worst, row["Unit"], status))
     if not rows:
         raise CrossingError(f"{bench} at {corner}: no row was judged, see {log}")
     if done.returncode != 0 and all(status.startswith("met") for status in judged):
         raise CrossingError(f"{bench} at {corner}: exit code {done.returncode} with every row met, see {log}")
     return codes, rows
+
+
+def attempt(task, names):
+    """Run one (bench, crossing, sampled) task and return its codes and rows, or its error."""
+    bench, corner, sampled = task
+    try:
+        return run_bench(bench, corner, names, sampled)
+    except CrossingError as error:
+        progress(f"failed: {error}")
+        return error
 
 
 def main():
@@ -116,21 +142,28 @@ def main():
     except CrossingError as error:
         sys.exit(f"crossings: failed: {error}")
 
-    # run every bench at every crossing, one simulation at a time
-    results, codes, failures = {}, {}, []
+    # run the single benches PLAIN_JOBS at a time, then each sampled bench on SAMPLE_JOBS cores
+    plain = [(bench, corner["name"], False) for corner in corners for bench in BENCHES]
+    sampled = [(bench, corner["name"], True) for corner in corners for bench, crossings in SAMPLED.items()
+               if corner["name"] in crossings]
     for corner in corners:
         progress(f"crossing {corner['name']}: {corner['process']}, {corner['vdd']} V, {corner['temp']} C, "
-                 f"passives {corner.get('res', 'typ')}")
-        for bench in BENCHES:
-            try:
-                bench_codes, rows = run_bench(bench, corner["name"], names)
-                if bench == "trim":
-                    codes[corner["name"]] = bench_codes or "not printed"
-                for name, limit, worst, unit, status in rows:
-                    results.setdefault((bench, name), {"limit": limit, "unit": unit})[corner["name"]] = (worst, status)
-            except CrossingError as error:
-                progress(f"  failed: {error}")
-                failures.append((bench, corner["name"], str(error)))
+                 f"passives res {corner.get('res', 'typ')}, cap {corner.get('cap', 'typ')}")
+    with ThreadPoolExecutor(max_workers=PLAIN_JOBS) as pool:
+        outcomes = list(pool.map(lambda task: attempt(task, names), plain))
+    outcomes += [attempt(task, names) for task in sampled]
+
+    # gather the rows by bench and crossing
+    results, codes, failures = {}, {}, []
+    for (bench, corner, _), outcome in zip(plain + sampled, outcomes):
+        if isinstance(outcome, CrossingError):
+            failures.append((bench, corner, str(outcome)))
+            continue
+        bench_codes, rows = outcome
+        if bench == "trim":
+            codes[corner] = bench_codes or "not printed"
+        for name, limit, worst, unit, status in rows:
+            results.setdefault((bench, name), {"limit": limit, "unit": unit})[corner] = (worst, status)
 
     # write the table, figure by crossing
     columns = [corner["name"] for corner in corners]

@@ -14,6 +14,7 @@ from linquad.measure import MeasurementError  # noqa: E402
 
 CASES = Path(__file__).parent / "cases" / "trim"
 OPERATING_POINT = CASES / "op_code6.txt"
+NEXT_SUPPLY = CASES / "idd_code7.txt"
 F = trim.FREQUENCIES[0]
 
 
@@ -81,6 +82,41 @@ def test_garbled_operating_point_fails(corner, tmp_path, garble):
     path.write_text(" ".join(words) + "\n")
     with pytest.raises(MeasurementError):
         corner.operating_point(path, 6)
+
+
+# supply current at the next code
+
+@pytest.mark.parametrize("code, above", [(6, 7), (0, 1), (14, 15), (15, 15)])
+def test_next_code_stops_at_the_top(code, above):
+    assert trim.next_code(code) == above
+
+
+def test_pin_supply_reads_positive():
+    measured = trim.pin_supply_ua(NEXT_SUPPLY)
+    print(f"i(vdd) at code 7 reads {measured:.6f} uA")
+    assert measured == pytest.approx(101.4074469497697, rel=1e-12)
+
+
+def test_pin_supply_fed_back_reads_negative(tmp_path):
+    path = tmp_path / "idd.txt"
+    path.write_text(" 1.2e+00  3.5e-06\n")
+    assert trim.pin_supply_ua(path) == pytest.approx(-3.5, rel=1e-12)
+
+
+@pytest.mark.parametrize("garble", ["two points", "text", "nan", "empty", "two vectors"])
+def test_garbled_pin_supply_fails(tmp_path, garble):
+    line = NEXT_SUPPLY.read_text().strip()
+    text = {"two points": f"{line}\n{line}\n", "text": "1.2 -101uA\n", "nan": "1.2 nan\n", "empty": "",
+            "two vectors": f"{line} {line}\n"}[garble]
+    path = tmp_path / "idd.txt"
+    path.write_text(text)
+    with pytest.raises((MeasurementError, trim.TrimError)):
+        trim.pin_supply_ua(path)
+
+
+def test_missing_pin_supply_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        trim.pin_supply_ua(tmp_path / "supply0_idd.txt")
 
 
 # supply current

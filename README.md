@@ -44,7 +44,7 @@ The device sizes, C', the branch current per code, the output stage and the rang
 
 ## Getting started
 
-You need ngspice 45, Magic, Netgen and KLayout with its Python module, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with pip, and the `signoff` command, which is the project's sign-off tool. From a clone, the first command draws the core and the bank into `build/gds/`, the second runs the main job (the trim bench at the typical corner, into `build/trim`, which shows the bench's progress as it runs and then prints code, phase, ripple, THD, gain, supply current and load DC for both ranges), and the third runs the tests: the unit tests of the measurement, pole-fit, trim, drift, model-parameter, logic-driver, flow-report and kit-rule code, then compiles the model and runs `signoff run` on both configurations.
+You need ngspice 45, Magic, Netgen, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3.11 or newer with its venv module, and the `signoff` command, which is the project's sign-off tool. From a clone, the first command draws the core and the bank into `build/gds/`, the second runs the main job (the trim bench at the typical corner, into `build/trim`, which shows the bench's progress as it runs and then prints code, phase, ripple, THD, gain, supply current and load DC for both ranges), and the third runs the tests: the unit tests of the measurement, pole-fit, trim, drift, model-parameter, logic-driver, flow-report and kit-rule code, then compiles the model and runs `signoff run` on both configurations.
 
 ```
 make layout
@@ -52,7 +52,7 @@ make trim
 make test
 ```
 
-You also need OpenVAF, Icarus Verilog, Yosys with read_slang, and OpenROAD-flow-scripts in `$FLOW_HOME` for the model, the controller's testbench and its flow. `make trim` and `make test` install the Python packages they import (numpy, pytest and klayout) first. CI runs `.ci/run`, which first checks every tool and its version with `.ci/tools` (installing what apt and pip give, and stopping with the tool, the version found and the version needed otherwise), then calls `make test`. `make layout-png` redraws the two pictures above, `make kit-rules` runs the kit-rule script alone, `make model` compiles the model, `make flow` takes the controller through the stock flow, and `make crossings` runs the crossing table. `make calibration` runs the power-up calibration on the model at every corner, and `make plots` runs the trim, drift and mismatch benches at their own corners into `build/plots` (several minutes) and draws the datasheet's curves from that run. The last three stay outside CI. `make help` lists every target.
+You also need OpenVAF, Icarus Verilog, Yosys with read_slang, and OpenROAD-flow-scripts in `$FLOW_HOME` for the model, the controller's testbench and its flow. Every target that runs Python first makes a virtual environment in `build/venv` with the `python3` in your PATH and installs the packages that the project imports (numpy, pytest and KLayout's Python module) into it, because a distribution's own Python refuses pip. Its `bin/` comes first in PATH for every recipe, so the benches that `signoff` starts run in it too, and you can run a test by hand with `build/venv/bin/python3 -m pytest tests`. CI runs `.ci/run`, which first checks every tool and its version with `.ci/tools` (installing what apt gives, the venv module among it, and stopping with the tool, the version found and the version needed otherwise), then calls `make test`. `make layout-png` redraws the two pictures above, `make kit-rules` runs the kit-rule script alone, `make model` compiles the model, `make flow` takes the controller through the stock flow, and `make crossings` runs the crossing table. `make calibration` runs the power-up calibration on the model at every corner, and `make plots` runs the trim, drift and mismatch benches at their own corners into `build/plots` (several minutes) and draws the datasheet's curves from that run. The last three stay outside CI. `make help` lists every target.
 
 ## Sign-off
 
