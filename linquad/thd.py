@@ -16,7 +16,7 @@ def thd_range(corner, range_):
     progress(f"corner {corner.name}, range {range_}, code search at {frequency / 1e3:g} kHz")
     code, lags, branches, _ = trim.trimmed_code(corner, range_)
     progress(f"range {range_}, transient at code {code}, {trim.MEASURED_CYCLES} cycles measured "
-             f"after {trim.SETTLING_CYCLES} settling")
+             f"after {trim.settling_cycles(frequency)} settling")
     time, _, load, *_ = trim.transient(corner, range_, frequency, code)
     figure("range", range_)
     figure("code", code)

@@ -1,5 +1,6 @@
 # linquad trim bench
 
+import math
 import os
 import sys
 from pathlib import Path
@@ -18,7 +19,9 @@ TARGET_DEG = 90.0
 SWEEP_POINTS_PER_DECADE = 60
 RAMP = 2e-6
 START = 4e-6
-SETTLING_CYCLES = 5
+# The bias lines take several us to settle after the supply ramp, which 5 cycles at 2 MHz left in the measured cycles,
+# so the transient waits as long as the trim controller waits after a code change (SETTLE_CYCLES at 10 MHz)
+SETTLING_TIME = 20e-6
 MEASURED_CYCLES = 10
 STEPS_PER_CYCLE = 400
 PEAK_INPUT = 1e-6
@@ -165,7 +168,7 @@ def trimmed_code(corner, range_):
 def transient(corner, range_, frequency, code):
     """Return time, source, load, supply and IREF currents, ending on whole cycles of frequency."""
     period = 1 / frequency
-    stop = START + (SETTLING_CYCLES + MEASURED_CYCLES) * period
+    stop = START + (settling_cycles(frequency) + MEASURED_CYCLES) * period
     step = period / STEPS_PER_CYCLE
     control = [
         "save i(vsrc) i(vload) i(vdd) i(viref)",
@@ -176,6 +179,11 @@ def transient(corner, range_, frequency, code):
               "t_ramp": f"{RAMP:g}", "t_start": f"{START:g}"}
     paths = corner.simulate(f"tran{range_}", f"transient, range {range_}, code {code}", params, control, ["tran"])
     return measure.read_wrdata(paths["tran"], 4)
+
+
+def settling_cycles(frequency):
+    """Return the whole cycles of frequency that cover SETTLING_TIME."""
+    return math.ceil(SETTLING_TIME * frequency - 1e-9)
 
 
 def next_code(code):
@@ -231,7 +239,7 @@ def trim_range(corner, range_):
 
     # run the whole chain in time
     progress(f"range {range_}, transient at code {code}, {MEASURED_CYCLES} cycles measured "
-             f"after {SETTLING_CYCLES} settling")
+             f"after {settling_cycles(frequency)} settling")
     time, source, load, supply, reference = transient(corner, range_, frequency, code)
     figure("phase_lag_deg", measure.phase_lag_deg(time, source, load, frequency, MEASURED_CYCLES))
     figure("thd_pct", measure.thd_pct(time, load, frequency, MEASURED_CYCLES))

@@ -84,6 +84,14 @@ def test_garbled_operating_point_fails(corner, tmp_path, garble):
         corner.operating_point(path, 6)
 
 
+# settling before the measured cycles
+
+@pytest.mark.parametrize("frequency, cycles", [(500e3, 10), (2e6, 40), (1.5e6, 30), (1e6 / 3, 7)])
+def test_settling_covers_the_controller_wait(frequency, cycles):
+    assert trim.settling_cycles(frequency) == cycles
+    assert cycles / frequency >= trim.SETTLING_TIME - 1e-12
+
+
 # supply current at the next code
 
 @pytest.mark.parametrize("code, above", [(6, 7), (0, 1), (14, 15), (15, 15)])
