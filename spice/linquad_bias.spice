@@ -14,9 +14,14 @@ xmq2 Q IDAC VDD VDD sg13_lv_pmos w=45u l=3u ng=3
 xmq3 Q IDAC VDD VDD sg13_lv_pmos w=45u l=3u ng=3
 xmq4 Q IDAC VDD VDD sg13_lv_pmos w=45u l=3u ng=3
 
-* NMOS reference leg, IDAC
-xmpn NREF IDAC VDD VDD sg13_lv_pmos w=15u l=3u ng=1 $ one PMOS unit
-xmnd NREF NREF VSS VSS sg13_lv_nmos w=6u l=3u ng=1 $ one finger of the sink, VGS near V(P) so the sink copies it at a similar drain voltage
+* NMOS reference leg, IDAC / 2
+* Both sides are series stacks of two unit devices, which act as one device of twice the length, so the leg draws
+* half of IDAC while the diode keeps the sink's current density. With 6 um fingers the stack put 2.3 % more current
+* into the P sink at typ and 4.8 % at slow than the one-finger diode did, so its fingers are 6.1 um.
+xmpn1 NPN IDAC VDD VDD sg13_lv_pmos w=15u l=3u ng=1 $ two PMOS units in series, 0.503 IDAC at typ
+xmpn2 NREF IDAC NPN VDD sg13_lv_pmos w=15u l=3u ng=1
+xmnd1 NREF NREF NND VSS sg13_lv_nmos w=6.1u l=3u ng=1 $ two sink fingers in series, VGS near V(P) so the sink copies it at a similar drain voltage
+xmnd2 NND NREF VSS VSS sg13_lv_nmos w=6.1u l=3u ng=1 $ P sink over Q source 1.064 at typ and 1.043 to 1.105 over the corners, 1.056 to 1.080 with one finger
 
 * P sink, twelve fingers of 6 um, I = 12 IDAC
 * 216 um^2 in total, gm/Id 12 to 25, V(P) - Vdsat at least 70 mV at V(P) = 0.25 V
@@ -27,7 +32,7 @@ xmp4 P NREF VSS VSS sg13_lv_nmos w=18u l=3u ng=3
 
 * NREF decoupling, eight NMOS gates of 10u x 10u, about 6 pF at V(NREF)
 * The P sink and the split sink couple the signal at P and R into NREF through their gate-drain overlap,
-* and the one-finger diode leaves NREF at about 25 kOhm. Without the gates this made a pole-zero pair near
+* and the stacked diode leaves NREF at about 50 kOhm. Without the gates this made a pole-zero pair near
 * 1.5 f in the high range that moved the lag by 0.5 degree at slow_hot.
 xcn1 VSS NREF VSS VSS sg13_lv_nmos w=10u l=10u ng=1
 xcn2 VSS NREF VSS VSS sg13_lv_nmos w=10u l=10u ng=1
@@ -38,8 +43,11 @@ xcn6 VSS NREF VSS VSS sg13_lv_nmos w=10u l=10u ng=1
 xcn7 VSS NREF VSS VSS sg13_lv_nmos w=10u l=10u ng=1
 xcn8 VSS NREF VSS VSS sg13_lv_nmos w=10u l=10u ng=1
 
-* cascode gate bias, IDAC
-xmpc VCAS IDAC VDD VDD sg13_lv_pmos w=15u l=3u ng=1 $ one PMOS unit
-xmnc VCAS VCAS VSS VSS sg13_lv_nmos w=0.54u l=2u ng=1 $ balances the headroom of MO at code 0 against that of its cascode at code 15, at least 9 mV each over the corners
+* cascode gate bias, IDAC / 2
+* Both sides are series stacks of two of the one-unit leg's devices, so V(VCAS) moves by under 1 mV
+xmpc1 NPC IDAC VDD VDD sg13_lv_pmos w=15u l=3u ng=1 $ two PMOS units in series, 0.501 IDAC at typ
+xmpc2 VCAS IDAC NPC VDD sg13_lv_pmos w=15u l=3u ng=1
+xmnc1 VCAS VCAS NNC VSS sg13_lv_nmos w=0.54u l=2u ng=1 $ balances the headroom of MO at code 0 against that of its cascode at code 15
+xmnc2 NNC VCAS VSS VSS sg13_lv_nmos w=0.54u l=2u ng=1
 
 .ends linquad_bias
