@@ -392,3 +392,45 @@ The cascoded DAC, the longer PMOS mirrors, the 72-finger diode, the damper and t
      - MO at least 8.99 mV (fast_cold, code 0), the cascode at least 11.2 mV (slow_hot, code 15).
 
 Checked and found sound by the reviewer: the DAC cascode's headroom (102 mV at slow and 141 mV at slow_hot, at 1.08 V and code 15) and its bias leg (at least 211 mV), the DAC's gain error within 1 % at codes 0 and 15, IDAC within 0.22 to 0.30 % over the supply, no current and no latched state with IREF missing or late, the Q source's headroom (55 mV at slow and code 15), the supply at typ (92.49 uA, code 7 would draw about 99.4 uA), the trimmed codes, flatness, the core loop's phase margin with the damper, and the phase sigma at slow (0.40 / 0.42 degree on the schematic). Not checked by the review: the extracted cells, mismatch of THD or of the code steps, noise and supply rejection at f, glitches at a carry of CODE, slow supply ramps, the damper over temperature, area, layout and the model.
+
+Review of the supply-rejecting DAC and the damper
+-------------------------------------------------
+
+The DAC cascode, the 15/3 um PMOS mirror unit and the high-range damper were read and simulated by a reviewer who had no part in them, with single benches at single corners on the landed netlists (core and bank from their C-only extraction), and CI was run on a clean clone with an empty HOME. The failing cases are the reviewer's. The fixes below change sizes in the bias block, the trim bench's settling, the crossings and CI, and leave the architecture as it was, so no further review was held before they were kept. The results come from ``signoff run signoff/linquad.toml`` on the circuit of this change (``make signoff``, SIGNOFF PASS for both configurations) and from one run of ``make crossings`` on the same circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 25 17 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Run that covers it
+     - Result
+   * - K1
+     - By operating point at typ the VDD pin draws 94.31 uA at code 6 and 101.41 uA at code 7 in both ranges, about 7.1 uA a code. A part calibrated a few degrees warm holds code 7 and draws 101.4 uA back at 27 °C, inside the one-trim window. Over 40 samples at typ the code-7 boundary lies 1.00 ± 0.38 degrees away.
+     - high
+     - The trim bench reads the VDD pin by operating point at the trimmed code plus one (code 15 at the top), and the project row ``supply_next`` holds it within 100 uA at typ in both ranges, with the stretch row ``supply_next_aim`` at 95 uA. The NMOS reference leg and the cascode-gate leg run at IDAC / 2, each side a series pair of the old unit devices, with the NREF diode's fingers at 6.1 um so the P sink keeps its share within 0.2 % at typ. The output's quiescent share was tried and gave nothing without breaking the gain or THD rows (``doc/notes/supply-next-code.md``).
+     - trim at typ (rows supply_next and supply_next_aim)
+     - 92.50 uA at code 6 and 99.45 uA at code 7, in both ranges. The row holds by 0.55 uA. The aim of 95 uA is missed by 4.45 uA and printed as a stretch row. Gain, load DC, THD, MO headroom and the second pole stay met at every corner (worst gain -0.77 dB at slow, load DC -3.23 uA at fast, MO 9.07 mV at fast_cold).
+   * - K2
+     - At ss, -40 °C and 1.08 V with cap_cmim at bcs and rppd at wcs, the high range trims to code 1 and distorts 0.989 % nominal, 0.913 to 0.972 % over four samples. No corner pairs a small C' with a large R.
+     - medium
+     - ``make crossings`` runs four split-passive crossings (ss and ff at -40 °C and 1.08 V with cap_cmim bcs and rppd wcs, and at 85 °C with the opposite pairing), and the thd bench with 40 samples at each. Rerunning the failing case showed that most of its THD was the bias lines' power-up tail: at 2 MHz the transient settled for only 2.5 us. It now settles for the 20 us that the controller waits after a code change, and the settled figure at that crossing is 0.883 % against 0.988 % (``doc/notes/high-range-settling.md``). Once settled, rppd at wcs against bcs moves the high range by about 0.02 percentage point, so the margin no longer rests on the resistor. A damper of three units and 41 kOhm was tried and read worse at the split and bcs crossings (0.850 and 0.828 % against 0.862 and 0.840 % for the kept one), so the damper stays at four units and 47 kOhm.
+     - crossings (thd with 40 samples at the four split crossings), thd at the fast, cold, low-supply crossing
+     - At ss_split_cold the high range trims to code 1 and reads 0.862 % nominal and 0.780 to 0.896 % over 40 samples (ss_bcs_cold 0.840 % nominal). At ff_split_cold the worst of 80 figures is 0.933 %, in the low range at code 0 where the damper is off, and the high range reads 0.809 to 0.892 %. The hot split crossings read at most 0.31 %. Every sample holds 1 %. The aim of 0.8 % is not reached at the cold crossings, and the gain at ss_split_cold is -1.05 dB (``doc/crossings.rst``).
+   * - K3
+     - The damper's 5,250 um2 counts its bare plates. At the bank's drawn density four units take about 8,300 um2.
+     - low
+     - The datasheet gives the damper at the bank's drawn density, 2,068 um2 a unit or 8,274 um2 for four, about 8,500 um2 with its resistor and switch, and the macro's total with it.
+     - reading
+     - About 0.114 mm2 for the analog part and 0.126 mm2 with the controller placed (datasheet, Area).
+   * - K4
+     - With PATH holding only the system directories, ``make deps`` runs the distribution's python3, whose pip refuses to install, and ``.ci/run`` stops at once.
+     - medium
+     - The Makefile makes a virtual environment in ``build/venv`` with the python3 that ``.ci/tools`` found, installs numpy, pytest and KLayout's module into it, and puts its ``bin/`` first in PATH for every recipe, so the command benches that ``signoff`` starts run in it too. ``.ci/tools`` checks that python3 can make a virtual environment with pip and installs the distribution's venv package where it cannot (``doc/notes/ci-system-python.md``).
+     - ``.ci/run`` on a clean clone with an empty HOME and the system PATH
+     - K4_RESULT
+
+A further finding came out of K2: the short settling before the measured cycles had also decided two earlier choices in the bias (``doc/notes/high-range-settling.md``). The damper is still a schematic block, and its area an estimate. The aims of 95 uA at the next code and 0.8 % THD at the cold crossings stay open as stretch figures.

@@ -20,7 +20,7 @@ The datasheet for a platform team that drops the macro in is `doc/datasheet.md`.
 
 The core and the capacitor bank are drawn (`layout/linquad_core.py`), and every row is judged with both simulated from their C-only extraction. The DAC, bias, output, damper and drivers are still schematics, with estimated wire loads between the blocks. `signoff run signoff/linquad.toml` ends SIGNOFF PASS, and `signoff run signoff/linquad_core.toml` ends SIGNOFF PASS for the drawn cells (DRC, LVS, the kit-rule rows and the core alone). The datasheet (`doc/datasheet.md`) gives every figure of that run by corner and range, with the bench that made it, and the crossings of the specification's ranges are in `doc/crossings.rst`.
 
-The stretch rows that miss are printed by every run and gate nothing: the largest code step (about 6 degrees against 3), one trim held from -40 to 85 °C, and the supply of the VDD pin plus IREF at typ (104.3 µA against the 100 µA goal). The supply row of the specification counts the VDD pin alone.
+The stretch rows that miss are printed by every run and gate nothing: the largest code step (6.14 degrees against 3), one trim held from -40 to 85 °C (76.0 and 102.6 degrees at the ends), the supply of the VDD pin plus IREF at typ (102.5 µA against the 100 µA goal), and the VDD pin at the trimmed code plus one against the aim of 95 µA (99.5 µA). The supply row of the specification counts the VDD pin alone: 92.5 µA at typ, and the project's row at the next code holds it within 100 µA there too. These figures come from `signoff run signoff/linquad.toml` on the circuit of this commit. `make signoff`, which runs both configurations, ended SIGNOFF PASS for each, in 12 minutes 45 seconds in all with an empty HOME and the system PATH.
 
 ![linquad_core](doc/linquad_core.png)
 
@@ -62,7 +62,7 @@ The benches are:
 
 | Bench | File | Prints |
 | --- | --- | --- |
-| trim | `linquad/trim.py` | per range: code, phase_lag_deg (AC and transient), ripple_db, gain_db, thd_pct, idd_ua (VDD pin), idd_total_ua (VDD pin and IREF), load_dc_ua, ibranch_ua |
+| trim | `linquad/trim.py` | per range: code, phase_lag_deg (AC and transient), ripple_db, gain_db, thd_pct, idd_ua (VDD pin), idd_total_ua (VDD pin and IREF), load_dc_ua, next_code and idd_next_ua (VDD pin by operating point at the trimmed code plus one, code 15 at the top), ibranch_ua |
 | supply | `linquad/supply.py` | per range: code trimmed at the corner's own supply, lag_low_supply_deg and lag_high_supply_deg with that code held at 1.08 and 1.32 V, supply_shift_deg |
 | thd | `linquad/thd.py` | per range: code, phase_lag_deg, ibranch_ua and thd_pct at the trimmed code, for the THD row at the cold, fast, low-supply crossing with 40 mismatch samples |
 | mismatch | `benches/mismatch.spice` | phase_low_deg, phase_high_deg at code 8, load_dc_ua |
@@ -79,8 +79,8 @@ The benches are:
 | core | `benches/core_trim.spice` | phase_lag_deg of the drawn core and bank alone (analog configuration) |
 | kit_rules | `layout/kit_rules.py` | lu_b_worst_um, lu_b_violations, wide_space_worst_margin_um, wide_space_violations |
 
-The trim bench runs the trim procedure of the chip's power-up calibration (`linquad/calibrate.py`): it simulates the AC phase at f for every code with the real source and load, and picks the code as the controller does, by a successive approximation on the sign of the error followed by the better of the two codes around 90 degrees (never past 0 or 15). It then sweeps the magnitude from f/5 to 3f at that code, and runs a whole-chain transient with a supply ramp and a 1 µA peak input. The phase, THD and mean load current of the transient are measured by `linquad/measure.py` over ten whole cycles. The poles bench fits the chain's transfer from f/20 to 200 f with partial fractions and reports the next pole above the main one; a pole within 10 % of a left-half-plane zero counts as a doublet.
+The trim bench runs the trim procedure of the chip's power-up calibration (`linquad/calibrate.py`): it simulates the AC phase at f for every code with the real source and load, and picks the code as the controller does, by a successive approximation on the sign of the error followed by the better of the two codes around 90 degrees (never past 0 or 15). It then sweeps the magnitude from f/5 to 3f at that code, and runs a whole-chain transient with a supply ramp and a 1 µA peak input. The transient settles for the whole cycles that cover 20 µs, the controller's wait after a code change (10 cycles at 500 kHz, 40 at 2 MHz), and the phase, THD and mean load current are then measured by `linquad/measure.py` over ten whole cycles. Last, an operating point at the next code gives the VDD pin's current there. The poles bench fits the chain's transfer from f/20 to 200 f with partial fractions and reports the next pole above the main one; a pole within 10 % of a left-half-plane zero counts as a doublet.
 
 ## Open items
 
-Every part of the specification is built, and `signoff/pending`, which CI prints, holds no row. The stretch rows that miss are listed under Results. THD at the cold, fast, low-supply crossing meets its row but not the aim of 0.8 %, and one trim still holds only over part of the temperature range, which the reference mode of the next change is meant to widen. The design review and its results are in `doc/design_review.rst`, and each design failure met on the way is a short note in `doc/notes/`.
+Every part of the specification is built, and `signoff/pending`, which CI prints, holds no row. The stretch rows that miss are listed under Results. THD at the cold, fast, low-supply crossing and at the split-passive crossings meets its row but not the aim of 0.8 % (`doc/crossings.rst`), the VDD pin at the next code misses the aim of 95 µA, and one trim still holds only over part of the temperature range, which the reference mode of the next change is meant to widen. The design review and its results are in `doc/design_review.rst`, and each design failure met on the way is a short note in `doc/notes/`.

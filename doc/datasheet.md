@@ -8,7 +8,7 @@ The macro needs a 10 µA reference sunk into IREF and a supply. Its own bias com
 
 IIN is the low-impedance node P of a current-mode MOS-C all-pass. M1 (gate Q, source P) and M2 (gate P, drain Q) form a flipped voltage follower with the capacitor C' between Q and P, so the voltage at Q follows the input current with the transfer (1 - sC'/gm)/(1 + sC'/gm). M3 copies V(Q) into an NMOS mirror whose output sinks from IOUT against a PMOS standing source. The output current is therefore the input current with a lag of 2 atan(ωC'/gm), which is 90 degrees at ω = gm/C'. In the high range a damper, a series RC of four MIM units and 47 kΩ from Q to VSS, is switched in with RANGE. It costs about 0.8 dB of gain and keeps the second harmonic that the source's 2 pF raises at Q within the THD limit (see Distortion).
 
-RANGE switches C' between Cu alone and Cu with the switched section, and CODE sets the core current, which moves gm over a span of 3.1 in current (see Design parameters). The DAC's cells return through one NMOS cascode, so their current does not follow VDD. The largest step between neighbouring codes is 5.75 to 6.15 degrees, depending on the corner (steps bench), so the trim lands within about half a step of 90 degrees.
+RANGE switches C' between Cu alone and Cu with the switched section, and CODE sets the core current, which moves gm over a span of 3.1 in current (see Design parameters). The DAC's cells return through one NMOS cascode, so their current does not follow VDD. The largest step between neighbouring codes is 5.73 to 6.14 degrees, depending on the corner (steps bench), so the trim lands within about half a step of 90 degrees.
 
 You trim the macro at power-up by pulsing `start` on `linquad_trim`. The controller sets a code, waits for the chain to settle, asks the demodulator for the phase error and steps through a successive approximation from code 8, then keeps the better of the two codes around 90 degrees. It trims again on every start and on every RANGE edge, because the two ranges can trim to neighbouring codes and one trim holds only over part of the temperature range (see Temperature).
 
@@ -22,6 +22,7 @@ You trim the macro at power-up by pulsing `start` on `linquad_trim`. The control
 | Branch current at typ | I = 12 IDAC, measured 1.67 µA × (7 + CODE) |
 | PMOS mirror unit | one finger of 15/3 µm |
 | Output | split sink of 4 IDAC at R, MR with its own cascode, MO = 13 × MR, standing PMOS source of 18 IDAC at IOUT |
+| Bias legs | NMOS reference leg and cascode-gate leg at IDAC / 2 each, every device a series pair of unit devices |
 | Damper, high range only | four 35.9 µm MIM units (about 7.7 pF) and 47 kΩ of rppd in series from Q to VSS, NMOS switch 1/0.13 µm |
 | Range switch | NMOS 100/0.13 µm in ten fingers between the section's bottom plates and IIN |
 
@@ -52,25 +53,26 @@ Every figure in the table comes from `signoff run signoff/linquad.toml`, from th
 | Parameter | Limit | typ | slow | fast | slow_hot | fast_cold | Bench |
 | --- | --- | --- | --- | --- | --- | --- | --- |
 | Trimmed code | 0 to 15 | 6 / 6 | 4 / 4 | 7 / 8 | 13 / 14 | 0 / 1 | trim |
-| Lag at f, AC, deg | 86 to 94 | 88.85 / 90.54 | 89.12 / 90.16 | 89.27 / 89.14 | 90.15 / 89.37 | 91.65 / 88.93 | trim |
-| Lag at f, whole-chain transient, deg | 86 to 94 | 88.86 / 90.55 | 89.13 / 90.09 | 89.28 / 89.15 | 90.16 / 89.37 | 91.67 / 88.94 | trim |
-| Gain at f, dB | ±1.5 | 0.23 / -0.23 | -0.35 / -0.69 | 0.51 / -0.03 | 0.29 / -0.05 | -0.12 / -0.66 | trim |
-| Magnitude ripple, f/5 to 3f, dB | ≤ 1.5 | 0.16 / 0.27 | 0.20 / 0.39 | 0.13 / 0.36 | 0.12 / 0.32 | 0.36 / 0.32 | trim |
-| THD at f, 1 µA peak, % | ≤ 1 | 0.47 / 0.51 | 0.57 / 0.68 | 0.42 / 0.41 | 0.29 / 0.30 | 0.92 / 0.83 | trim |
-| Supply current at the VDD pin, µA | ≤ 100 at typ | 94.3 / 94.3 | 78.8 / 78.8 | 102.7 / 109.8 | 142.8 / 149.7 | 51.9 / 59.1 | trim |
-| Supply current with IREF, µA | ≤ 100 at typ (stretch) | 104.3 / 104.3 | 88.7 / 88.7 | 112.6 / 119.8 | 152.7 / 159.7 | 61.8 / 69.1 | trim |
-| Lag shift over 1.08 to 1.32 V at the trimmed code, deg | ≤ 1 | 0.52 / 0.55 | 0.82 / 0.87 | 0.38 / 0.40 | 0.45 / 0.50 | 0.78 / 0.82 | supply |
-| DC into the load, µA | ±5 | -0.00 / -0.00 | 3.14 / 3.15 | -3.03 / -3.25 | -1.58 / -1.69 | 0.83 / 0.92 | trim |
+| Lag at f, AC, deg | 86 to 94 | 88.89 / 90.62 | 88.78 / 89.80 | 89.58 / 89.52 | 90.19 / 89.45 | 91.72 / 89.03 | trim |
+| Lag at f, whole-chain transient, deg | 86 to 94 | 88.90 / 90.63 | 88.79 / 89.81 | 89.59 / 89.53 | 90.19 / 89.46 | 91.75 / 89.05 | trim |
+| Gain at f, dB | ±1.5 | 0.21 / -0.25 | -0.43 / -0.77 | 0.53 / -0.00 | 0.27 / -0.06 | -0.14 / -0.68 | trim |
+| Magnitude ripple, f/5 to 3f, dB | ≤ 1.5 | 0.15 / 0.29 | 0.28 / 0.45 | 0.06 / 0.48 | 0.11 / 0.30 | 0.34 / 0.31 | trim |
+| THD at f, 1 µA peak, % | ≤ 1 | 0.47 / 0.50 | 0.56 / 0.60 | 0.43 / 0.41 | 0.29 / 0.29 | 0.91 / 0.81 | trim |
+| Supply current at the VDD pin, µA | ≤ 100 at typ | 92.5 / 92.5 | 77.9 / 77.9 | 100.1 / 107.1 | 140.1 / 146.9 | 50.8 / 57.9 | trim |
+| Supply current at the VDD pin at the trimmed code plus one, µA | ≤ 100 at typ (project), 95 (stretch) | 99.5 / 99.5 | 84.7 / 84.7 | 107.1 / 114.1 | 146.9 / 153.7 | 57.9 / 65.0 | trim |
+| Supply current with IREF, µA | ≤ 100 at typ (stretch) | 102.5 / 102.5 | 87.8 / 87.8 | 110.1 / 117.1 | 150.0 / 156.8 | 60.8 / 67.9 | trim |
+| Lag shift over 1.08 to 1.32 V at the trimmed code, deg | ≤ 1 | 0.48 / 0.50 | 0.76 / 0.80 | 0.35 / 0.36 | 0.42 / 0.46 | 0.72 / 0.75 | supply |
+| DC into the load, µA | ±5 | -0.01 / -0.01 | 3.12 / 3.12 | -3.01 / -3.23 | -1.62 / -1.72 | 0.83 / 0.92 | trim |
 | Core branch current, µA |  | 21.8 / 21.8 | 18.0 / 18.0 | 23.8 / 25.4 | 32.8 / 34.3 | 11.9 / 13.6 | trim |
-| Second pole over f, source's 2 pF out | ≥ 10 | 71.5 / 17.9 | 74.8 / 19.0 | 66.7 / 16.6 | 72.3 / 18.4 | 64.9 / 17.6 | poles |
-| Phase margin of the core loop, codes 0, 8, 15, deg | ≥ 45 | 96.8 | 96.9 | 97.4 | 99.6 | 94.2 | stability |
-| Largest step between adjacent codes, deg | ≤ 3 (stretch) | 6.03 | 5.77 | 6.15 | 5.75 | 5.76 | steps |
-| Settling after a RANGE edge, codes 0 and 15, µs | ≤ 10 | 4.10 | 4.51 | 3.66 | 5.28 | 3.09 | range_edge |
+| Second pole over f, source's 2 pF out | ≥ 10 | 72.9 / 18.1 | 76.2 / 19.3 | 67.0 / 16.7 | 73.7 / 18.8 | 65.5 / 17.8 | poles |
+| Phase margin of the core loop, codes 0, 8, 15, deg | ≥ 45 | 96.8 | 97.0 | 97.4 | 99.6 | 94.2 | stability |
+| Largest step between adjacent codes, deg | ≤ 3 (stretch) | 6.01 | 5.73 | 6.14 | 5.74 | 5.76 | steps |
+| Settling after a RANGE edge, codes 0 and 15, µs | ≤ 10 | 4.06 | 4.46 | 3.61 | 5.25 | 3.05 | range_edge |
 | Range switch on-resistance, Ω | ≤ 100 | 19.4 | 79.5 | 11.6 | 51.3 | 10.6 | switch |
-| MO and its cascode above Vdsat, codes 0 and 15, mV | ≥ 0 | 17.3 / 73.8 | 17.1 / 145 | 17.2 / 11.6 | 24.6 / 11.2 | 8.99 / 145 | op |
-| Model lag minus netlist lag at code 8, deg | ≤ 2 | 0.79 / 0.25 | 0.76 / 0.06 | 0.80 / 0.43 | 0.86 / 0.35 | 0.72 / 0.19 | model |
+| MO and its cascode above Vdsat, codes 0 and 15, mV | ≥ 0 | 18.1 / 73.2 | 18.3 / 145 | 17.4 / 11.3 | 26.0 / 9.66 | 9.07 / 145 | op |
+| Model lag minus netlist lag at code 8, deg | ≤ 2 | 0.92 / 0.58 | 0.93 / 0.38 | 0.88 / 0.74 | 0.95 / 0.68 | 0.86 / 0.50 | model |
 
-The limits of the lag, ripple, THD, supply, phase sigma, loop stability and model rows are the specification's. The gain, load DC, supply shift, second pole, RANGE settling, headroom and switch rows are the project's own. The supply row of the specification reads the VDD pin alone, and applies at the typical corner. The 10 µA that the macro sinks at IREF flows through it too, which the row with IREF adds (a stretch row with the 100 µA goal, missed by 4.3 µA). For the MO row the first figure is MO at code 0 and the second its cascode at code 15. The largest code step misses its 3-degree stretch row at every corner, because near the trim point one code moves gm by about 7 %.
+The limits of the lag, ripple, THD, supply, phase sigma, loop stability and model rows are the specification's. The gain, load DC, supply shift, second pole, RANGE settling, headroom and switch rows are the project's own. The supply row of the specification reads the VDD pin alone, and applies at the typical corner. The 10 µA that the macro sinks at IREF flows through it too, which the row with IREF adds (a stretch row with the 100 µA goal, missed by 2.5 µA). The row at the trimmed code plus one is the project's: a part near a code boundary trims one code higher, and the VDD pin must stay within the specification's 100 µA there too. It is read by operating point at the next code (code 15 at the top), and its stretch row of 95 µA leaves room for an internal reference. For the MO row the first figure is MO at code 0 and the second its cascode at code 15. The largest code step misses its 3-degree stretch row at every corner, because near the trim point one code moves gm by about 7 %.
 
 ## Phase error before and after trim
 
@@ -78,13 +80,13 @@ The phase error is the lag at f minus 90 degrees, positive for too much lag. Bef
 
 | Corner | Before trim, code 8, deg | After trim, deg |
 | --- | --- | --- |
-| typ | -6.44 / -5.23 | -1.15 / +0.54 |
-| slow | -12.03 / -11.85 | -0.88 / +0.16 |
-| fast | -3.30 / -0.86 | -0.73 / -0.86 |
-| slow_hot | +10.73 / +13.01 | +0.15 / -0.63 |
-| fast_cold | -25.74 / -24.95 | +1.65 / -1.07 |
+| typ | -6.40 / -5.15 | -1.11 / +0.62 |
+| slow | -12.31 / -12.11 | -1.22 / -0.20 |
+| fast | -3.01 / -0.48 | -0.42 / -0.48 |
+| slow_hot | +10.76 / +13.06 | +0.19 / -0.55 |
+| fast_cold | -25.69 / -24.83 | +1.72 / -0.97 |
 
-The trim window is centred on the corners rather than on mid code, so fast_cold trims to code 0 or 1 and slow_hot to code 13 or 14. A part would run out of codes only if its lag lay 5.65 degrees below the fast_cold curve (low range, code 0 at 91.65 degrees) or 7.3 degrees above the slow_hot curve (low range, code 15 at 86.70 degrees). The phase sigma below is about 0.4 degree.
+The trim window is centred on the corners rather than on mid code, so fast_cold trims to code 0 or 1 and slow_hot to code 13 or 14. A part would run out of codes only if its lag lay 5.72 degrees below the fast_cold curve (low range, code 0 at 91.72 degrees) or 7.25 degrees above the slow_hot curve (low range, code 15 at 86.75 degrees). The phase sigma below is about 0.3 degree.
 
 ![Lag at f against code](lag_code.png)
 
@@ -96,11 +98,11 @@ Magnitude and lag against frequency at the trimmed code and the five corners, fr
 
 ## DC current into the load
 
-The standing source carries the quiescent current of the output device from VDD, so the load sees only the difference. At the trimmed code the mean load current lies between -3.25 and +3.15 µA over the corners (trim bench). Over 40 fixed-seed mismatch samples at the slow corner and code 8, it has a mean of 3.50 µA, a sigma of 0.69 µA and a largest value of 5.14 µA (mismatch bench). The project's row of ±5 µA holds the nominal circuit at the trimmed code. A demodulator with a duty-cycle error leaks that error times this DC into its result.
+The standing source carries the quiescent current of the output device from VDD, so the load sees only the difference. At the trimmed code the mean load current lies between -3.23 and +3.12 µA over the corners (trim bench). Over 40 fixed-seed mismatch samples at the slow corner and code 8, it has a mean of 3.67 µA, a sigma of 0.84 µA and a largest value of 5.17 µA (mismatch bench). The project's row of ±5 µA holds the nominal circuit at the trimmed code. A demodulator with a duty-cycle error leaks that error times this DC into its result.
 
 ## Mismatch
 
-From 40 fixed-seed mismatch samples at the slow corner (1.08 V, -40 °C), at mid code and before trim, the phase sigma is 0.41 degree at 500 kHz and 0.43 degree at 2 MHz (mismatch bench). It fell from 0.53 and 0.57 degree with the PMOS mirror unit of 15/3 µm, whose area is 2.25 times the old one. The specification allows 1.5 degrees and sets a stretch of 1 degree.
+From 40 fixed-seed mismatch samples at the slow corner (1.08 V, -40 °C), at mid code and before trim, the phase sigma is 0.30 degree at 500 kHz and 0.31 degree at 2 MHz (mismatch bench). It fell from 0.53 and 0.57 degree with the PMOS mirror unit of 15/3 µm, whose area is 2.25 times the old one, to 0.41 and 0.43 degree, and to the present figures when the NMOS reference leg became a series pair of unit devices on each side, which doubled the area of the leg that the sink at P copies. The specification allows 1.5 degrees and sets a stretch of 1 degree.
 
 ![Lag over the mismatch samples](mismatch.png)
 
@@ -108,7 +110,7 @@ Lag at f and code 8 over the 40 mismatch samples at the slow corner, from the mi
 
 ## Temperature
 
-The pole gm/C' moves with temperature at a fixed code by 0.19 to 0.20 degree per °C. With the code trimmed at the typical corner and 27 °C (code 6 in both ranges), the lag reaches 76.15 / 76.84 degrees at -40 °C and 99.42 / 102.35 degrees at 85 °C (drift bench). One trim therefore holds 90 ± 4 degrees from 11.9 to 54.7 °C in the low range and from 5.0 to 43.8 °C in the high range, that is from 11.9 to 43.8 °C in both. You must trim again when the die temperature leaves that window, which the controller does on every start.
+The pole gm/C' moves with temperature at a fixed code by 0.19 to 0.20 degree per °C. With the code trimmed at the typical corner and 27 °C (code 6 in both ranges), the lag reaches 76.03 / 76.76 degrees at -40 °C and 99.59 / 102.56 degrees at 85 °C (drift bench). One trim therefore holds 90 ± 4 degrees from 11.9 to 54.2 °C in the low range and from 4.9 to 43.2 °C in the high range, that is from 11.9 to 43.2 °C in both. You must trim again when the die temperature leaves that window, which the controller does on every start.
 
 ![Lag against temperature at a fixed code](drift.png)
 
@@ -116,13 +118,13 @@ Lag at f against temperature at typ with the code trimmed at 27 °C, from the dr
 
 ## Supply
 
-A code trimmed at a corner's own supply holds the lag within 0.87 degree from 1.08 to 1.32 V at every corner, in both ranges (supply bench, largest at slow in the high range). The DAC's cascode holds IDAC within 0.3 % over that range. The rest comes from the Q source, whose drain sits at V(Q) while its diode sees one VSG, and from M1, whose drain is VDD. Unlike the temperature window, the supply window therefore covers the whole specified range, and a trim at any supply holds at any other.
+A code trimmed at a corner's own supply holds the lag within 0.80 degree from 1.08 to 1.32 V at every corner, in both ranges (supply bench, largest at slow in the high range). The DAC's cascode holds IDAC within 0.3 % over that range. The rest comes from the Q source, whose drain sits at V(Q) while its diode sees one VSG, and from M1, whose drain is VDD. Unlike the temperature window, the supply window therefore covers the whole specified range, and a trim at any supply holds at any other.
 
-The supply row of the specification counts the current at the VDD pin: 94.3 µA at typ and code 6, in both ranges (trim bench). The reference current that the macro sinks at IREF, 9.97 µA from the fixture's 10 µA source, also flows through the macro, which makes 104.3 µA in all. Code 7, one step above the trim, would draw about 101 µA at the VDD pin, so a part that trims one code above typ's at the typical corner would exceed the row.
+The supply row of the specification counts the current at the VDD pin: 92.5 µA at typ and code 6, in both ranges (trim bench). The reference current that the macro sinks at IREF, 9.97 µA from the fixture's 10 µA source, also flows through the macro, which makes 102.5 µA in all. A part that lies near a code boundary at the typical corner trims one code higher, so the trim bench also reads the VDD pin by operating point at the trimmed code plus one: 99.5 µA at code 7 in both ranges, against the project's row of 100 µA at typ. About 7 µA follows each code, because nearly all of the supply scales with IDAC: the core's 24 IDAC, the standing source's 18, the split sink's 4, and the two bias legs at IDAC / 2 each. The stretch row of 95 µA, which would leave room for an internal reference, is missed by 4.5 µA. The output's share could not give more: the standing source sets the load DC and MO's ratio the gain and THD margin that the cold corners need (see Distortion).
 
 ## Distortion
 
-THD is a second harmonic almost entirely, and it goes as the peak input over the branch current, so it is largest where fast_cold trims to the bottom of the DAC. In the high range the source's 2 pF is a tenth of C', against a fortieth in the low range, and it raises the part of the harmonic at Q that lies in quadrature with the fundamental. The damper takes about 20 µS from Q at 2 MHz to lower it. At ff, -40 °C and 1.08 V, the least supply at the fastest and coldest corner, THD at the trimmed code lies within 0.79 to 0.93 % over 40 fixed-seed mismatch samples (thd bench), against the 1 % limit. The low range at code 0 (11.8 µA) sets the worst figures there, and the damper does not act in the low range. At the crossing of ss transistors, -40 °C and 1.08 V with bcs passives, where C' is smallest, the high range trims to code 1 above 90 degrees and distorts 0.92 % (`doc/crossings.rst`).
+THD is a second harmonic almost entirely, and it goes as the peak input over the branch current, so it is largest where fast_cold trims to the bottom of the DAC. In the high range the source's 2 pF is a tenth of C', against a fortieth in the low range, and it raises the part of the harmonic at Q that lies in quadrature with the fundamental. The damper takes about 20 µS from Q at 2 MHz to lower it. At ff, -40 °C and 1.08 V, the least supply at the fastest and coldest corner, THD at the trimmed code lies within 0.79 to 0.93 % over 40 fixed-seed mismatch samples in both ranges (thd bench, 0.79 to 0.87 % in the high range), against the 1 % limit. The low range at code 0 (11.9 µA) sets the worst figures there, and the damper does not act in the low range. The kit sets the resistor and capacitor corners apart, and the damper's rppd is in the high range's signal path, so `make crossings` also runs the thd bench with 40 samples where they part (`doc/crossings.rst`). At ss transistors, -40 °C and 1.08 V with rppd at wcs and cap_cmim at bcs, where C' is smallest and the high range trims to code 1, the high range distorts 0.86 % nominal and 0.78 to 0.90 % over the samples, against 0.84 % with both at bcs. Once the chain has settled, the resistor's corner moves the high range by about 0.02 percentage point.
 
 ## Poles, stability and RANGE edges
 
@@ -174,10 +176,10 @@ The model's lag differs from the extracted netlist's by 0.06 to 0.86 degree at c
 | linquad_core | 1,036.8 µm² (83.4 × 12.4 µm) | drawn |
 | linquad_capbank | 91,012 µm² (455.7 × 199.7 µm) | drawn |
 | DAC, bias, output, drivers | about 13,000 µm² | estimate, 2.5 times their 5,190 µm² of gate area |
-| Damper | about 5,250 µm² | four MIM units of 35.9 × 35.9 µm, the resistor and the switch, estimate |
+| Damper | about 8,500 µm² | estimate: four MIM units at the bank's drawn density, 455.70 × 199.72 µm over its 44 units or 2,068 µm² a unit, 8,274 µm² in all, and the resistor (0.5 × 90 µm of rppd) and the switch with their heads and wiring, under about 200 µm² |
 | linquad_trim | 5,104 µm² of cells, about 12,800 µm² placed | stock flow, at 40 % utilisation |
 
-The analog part of the macro therefore takes about 0.110 mm², most of it the 44 MIM units of the bank and the damper's four.
+The analog part of the macro therefore takes about 0.114 mm² (1,037 + 91,012 + 13,000 + 8,500 µm²), most of it the 44 MIM units of the bank and the damper's four, and about 0.126 mm² with the controller placed. The damper's four bare plates would take 5,155 µm², but a drawn unit carries its share of the bank's dummies, spacing and wiring, so until the damper is drawn its estimate takes the bank's drawn density.
 
 ![linquad_core](linquad_core.png)
 
@@ -189,4 +191,4 @@ linquad_capbank as drawn by `make layout`, pictured by `make layout-png`, with i
 
 ## Limitations
 
-THD at fast_cold is 0.92 / 0.83 % against the 1 % limit, and at ff, -40 °C and 1.08 V it reaches 0.93 % over 40 mismatch samples. The low range at code 0 sets both. The largest code step of about 6 degrees misses the stretch row of 3 degrees, and one trim holds 90 ± 4 degrees only from 11.9 to 43.8 °C, so the controller must trim again when the die temperature leaves that window. The supply with IREF counted is 104.3 µA at typ, above the 100 µA goal, and the VDD pin alone leaves 5.7 µA to the row's limit. The figures of the schematic blocks include estimated wire loads only, and noise is not characterised.
+THD at fast_cold is 0.91 / 0.81 % against the 1 % limit, and at ff, -40 °C and 1.08 V it reaches 0.93 % over 40 mismatch samples. The low range at code 0 sets both. The aim of 0.8 % is not reached at the cold crossings. The largest code step of about 6 degrees misses the stretch row of 3 degrees, and one trim holds 90 ± 4 degrees only from 11.9 to 43.2 °C, so the controller must trim again when the die temperature leaves that window. The supply with IREF counted is 102.5 µA at typ, above the 100 µA goal. The VDD pin draws 92.5 µA at the trimmed code and 99.5 µA at the next one, so the aim of 95 µA at the next code, which would leave room for an internal reference, is not reached. The figures of the schematic blocks include estimated wire loads only, the damper's area is an estimate until it is drawn, and noise is not characterised.
