@@ -431,6 +431,6 @@ The DAC cascode, the 15/3 um PMOS mirror unit and the high-range damper were rea
      - medium
      - The Makefile makes a virtual environment in ``build/venv`` with the python3 that ``.ci/tools`` found, installs numpy, pytest and KLayout's module into it, and puts its ``bin/`` first in PATH for every recipe, so the command benches that ``signoff`` starts run in it too. ``.ci/tools`` checks that python3 can make a virtual environment with pip and installs the distribution's venv package where it cannot (``doc/notes/ci-system-python.md``).
      - ``.ci/run`` on a clean clone with an empty HOME and the system PATH
-     - K4_RESULT
+     - ``.ci/run`` on a clean clone of the previous commit, with an empty HOME and PATH holding only the system directories, made the environment with /usr/bin/python3 3.13, ran the tool checks, 282 unit tests and both sign-off runs, SIGNOFF PASS for each, in 15 minutes.
 
 A further finding came out of K2: the short settling before the measured cycles had also decided two earlier choices in the bias (``doc/notes/high-range-settling.md``). The damper is still a schematic block, and its area an estimate. The aims of 95 uA at the next code and 0.8 % THD at the cold crossings stay open as stretch figures.
