@@ -16,7 +16,7 @@ export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
 TRIM_RUN := build/trim
 PLOTS_RUN := build/plots
-PLOTS_BENCHES := trim drift mismatch
+PLOTS_BENCHES := trim drift mismatch hold_track
 
 .PHONY: all help deps trim test unit signoff corners clean
 

@@ -1,7 +1,7 @@
 * linquad testbench sources
 
 * defaults, overridden by each deck
-.param range=0 code=8 f_sig=500k i_peak=1u t_ramp=2u t_start=4u ac_in=1 c_src=2p t_edge=1 t_rise=1n
+.param range=0 track=0 code=8 f_sig=500k i_peak=1u t_ramp=2u t_start=4u ac_in=1 c_src=2p t_edge=1 t_track=1 t_rise=1n
 .param bit0={code-2*floor(code/2)}
 .param bit1={floor(code/2)-2*floor(code/4)}
 .param bit2={floor(code/4)-2*floor(code/8)}
@@ -32,6 +32,9 @@ viref niref iref dc 0
 * RANGE flips at t_edge, which lies beyond every run unless a deck sets it
 vrange nrange 0 dc {range*vdd} pwl(0 0 {t_ramp} {range*vdd} {t_edge} {range*vdd} {t_edge+t_rise} {(1-range)*vdd})
 rrange nrange range 1k
+* TRACK selects the internal reference and flips at t_track, which lies beyond every run unless a deck sets it
+vtrack ntrack 0 dc {track*vdd} pwl(0 0 {t_ramp} {track*vdd} {t_track} {track*vdd} {t_track+t_rise} {(1-track)*vdd})
+rtrack ntrack track 1k
 vcode0 ncode0 0 dc {bit0*vdd} pwl(0 0 {t_ramp} {bit0*vdd})
 rcode0 ncode0 code0 1k
 vcode1 ncode1 0 dc {bit1*vdd} pwl(0 0 {t_ramp} {bit1*vdd})

@@ -5,7 +5,7 @@ linquad core loop gain by Tian's method
 .param vac=0 iac=0
 
 * the chain with the lead from IIN to the gate of M2 opened for the probe
-xdut vdd vss iin iout iref range code0 code1 code2 code3 gate linquad_chain
+xdut vdd vss iin iout iref range code0 code1 code2 code3 track gate linquad_chain
 vprobe gate iin dc 0 ac {vac}
 iprobe 0 gate dc 0 ac {iac}
 

@@ -14,8 +14,9 @@ rcode0 ncode code0 1k
 rcode1 ncode code1 1k
 rcode2 ncode code2 1k
 rcode3 ncode code3 1k
+rtrack ncode track 1k
 
-xdrv vdd vss range code0 code1 code2 code3 rng rngb c0 c0b c1 c1b c2 c2b c3 c3b linquad_drivers
+xdrv vdd vss range track code0 code1 code2 code3 rng rngb trk trkb c0 c0b c1 c1b c2 c2b c3 c3b linquad_drivers
 xcap vdd vss p q rng rngb linquad_capbank
 
 * bank terminals, each swept in turn

@@ -1,7 +1,7 @@
 Crossing runs
 =============
 
-The five corners of the specification's table move the transistors, the passives, the supply and the temperature to their ends in fixed combinations. Before the corners count as closed, the shortest bench of each block also runs at the crossings that the specification's ranges allow but those corners leave out. These runs take a few minutes and stay outside CI.
+The five corners of the specification's table move the transistors, the passives, the supply and the temperature to their ends in fixed combinations. Before the corners count as closed, the shortest bench of each block also runs at the crossings that the specification's ranges allow but those corners leave out. These runs take about 40 minutes and stay outside CI. They run IREF mode only. The tracking mode's benches are not in the crossings yet.
 
 .. list-table::
    :header-rows: 1

@@ -434,3 +434,59 @@ The DAC cascode, the 15/3 um PMOS mirror unit and the high-range damper were rea
      - ``.ci/run`` on a clean clone of the previous commit, with an empty HOME and PATH holding only the system directories, made the environment with /usr/bin/python3 3.13, ran the tool checks, 282 unit tests and both sign-off runs, SIGNOFF PASS for each, in 15 minutes.
 
 A further finding came out of K2: the short settling before the measured cycles had also decided two earlier choices in the bias (``doc/notes/high-range-settling.md``). The damper is still a schematic block, and its area an estimate. The aims of 95 uA at the next code and 0.8 % THD at the cold crossings stay open as stretch figures.
+
+Review of the tracking mode
+---------------------------
+
+The tracking mode (the internal reference, its start-up, the DAC's tracking diode, pedestal and gate-line switches, the TRACK driver and pin, and the controller's restart on a TRACK edge) was reviewed against the specification and the plan alone by a reviewer who had no part in it, with worked cases and short simulations of the proposed netlists (core and bank from their C-only extraction), before it was kept. The failing cases are the reviewer's, on the proposed netlists with a pedestal of 9 units and the first reference. The results come from ``signoff run signoff/linquad.toml`` on the kept circuit (``signoff run signoff/linquad.toml`` with every row of the specification met and its only misses the two rows of the tracking mode that stand in ``signoff/pending``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 25 17 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Run that covers it
+     - Result
+   * - T1
+     - At slow the whole macro's operating point in the tracking mode fails to converge (gmin and source stepping fail), and ngspice goes on from a transient's start with VDD at 0 V. The deck benches took that point: the low-range phase sigma read 0.003 degree over four samples, and the one-trim and start-up rows read the dead circuit. The cause is the start-up's weak pull-up (42 nA) against a sink on V(A), which gmin stepping cannot hold.
+     - critical
+     - The start-up now copies the branch current onto a detector node, whose inverter drives a kick device on the PMOS gates, and the detector's sink turns off with the kick, so nothing fights in the running state. Every Python bench now fails a run whose op, ac or dc analysis saw source stepping fail, and the tracking decks check V(VDD) after every operating point. The tracking decks are apart from IREF mode's, so a failure in one mode can't void the other's rows.
+     - trim_track, hold_track, steps_track, mismatch_track and ref_startup at every corner they name
+     - The macro's operating point converges at every code in both ranges at the five corners in the tracking mode, and no run of the sign-off failed. slow trims to codes 13 / 14 at 89.97 / 89.46 degrees, and the VDD pin at the end of every start-up transient equals the operating point's to within 0.2 nA.
+   * - T2
+     - The reference's own mismatch set the tracking mode's phase sigma: 3.0 / 3.3 degrees over 12 samples at typ against the 1.5 degree limit, with MA at 0.5 x 2 um.
+     - high
+     - MA is 3 x 24 um and MB four of those, at the current per square of M2, and the PMOS mirror is 6 x 18 um. The branches run at 0.31 uA and the output leg at twice that. The reference's Iout sigma at typ fell from 6.3 % to 1.4 % over 40 samples (its own bench, ``benches/ref.spice``).
+     - mismatch_track at slow, 40 samples
+     - Phase sigma at slow 0.72 / 0.81 degree over 40 samples, against 1.5.
+   * - T3
+     - The 4-bit code can't cover the corners. With a pedestal of 9 units (span 1.94) slow needs more than code 15 and fast_cold less than code 0. R C' spreads by a ratio of about 1.5 to 1.6 over the corners, and gm rises only as I^0.65, so the DAC needs a current span of about 2.1 to 2.3, while a linear 4-bit DAC whose first step stays under 3 degrees tops out near 2.05.
+     - high
+     - The pedestal is 4 units (span 26 / 11 = 2.36) and the tracking diode 6 units, which centres the window on the corners. The code step then exceeds 3 degrees at the bottom of the DAC, so the binding code-step row of the tracking mode is pending. A DAC whose steps grow with the code, or a resistor that tracks C' (switched capacitor), would meet both.
+     - trim_track and steps_track at every corner
+     - The trimmed codes run from 0 / 1 at fast_cold to 13 / 14 at slow and slow_hot, with the lag at 88.80 to 91.51 degrees after trim. The largest step is 3.15 to 3.86 degrees, so code_step_track stands in ``signoff/pending`` with its attempts.
+   * - T4
+     - The VDD pin at typ at the next code reads 100.10 uA against 100, with the reference at about 2.1 uA.
+     - high
+     - The reference's branches run at 0.31 uA, so it draws 1.24 uA at typ. The pedestal of 4 units makes each code a larger share of the current, about 5 uA at typ.
+     - trim_track at typ (supply_next_track)
+     - 96.34 uA at the trimmed code and 101.50 uA at the next one at typ (high range, code 7), so supply_next_track stands in ``signoff/pending`` with its attempts. With the resistor 3 % shorter typ trims to codes 5 and 6 and reads 100.33 uA (``signoff sim signoff/linquad.toml trim_track --corner typ``).
+   * - T5
+     - After a TRACK rising edge V(Q) settles within 0.5 mV in up to 19.2 us, against the controller's first request about 20.2 us after the edge.
+     - medium
+     - The controller ignores answers for 40 us after a TRACK edge (TRACK_BLANK_CYCLES = 400), and a TRACK-edge bench holds the settling within 30 us at every corner.
+     - track_edge at every corner, logic
+     - At most 17.8 us (slow_hot) against the row's 30 us. The logic bench runs 199 cases with no failure.
+   * - T6
+     - The kick device leaked 6.0 nA into B at ff, 85 C (0.54 % of the branch). Two figures and a comment were stale, and the plan's pedestal (24 units, span 1.6) did not match the netlist.
+     - low
+     - The kick device is a stacked pair, which leaks 2.2 nA at ff, 85 C. The comments give the present sizes. The span follows T3, and the architecture's budget is not changed here.
+     - reading, ref_startup
+     - After a 1 us ramp the reference settles within 7.1 to 13.9 us (ref_startup). The kick leaks 2.2 nA into B at ff, 85 C, 0.44 % of the branch (``benches/ref.spice``).
+
+Found while fixing T1, and not reviewed: the start-up kicks once after power-up or a TRK edge. If the reference lost its current while TRK stayed high, for example in a brown-out that does not reset the supply, it would restart only at the next TRK edge or power-up. MB has 32 mV beyond its saturation voltage at fast, against at least 59 mV with the first reference.
+
+Checked and found sound by the reviewer: one trim held at typ (88.49 to 90.60 degrees over -40 to 85 C and 1.08 to 1.32 V), start-up from 1 us and 1 ms ramps at the five corners, the reference's headroom at slow_hot, the TRACK falling edge (2.4 to 3.2 us), IREF mode's phase sigma, and the controller's TRACK synchronizer, merged blanking window and restart (read, not run). Not checked by the review: the tracking mode's THD, flatness, gain and load DC, the model, the logic bench and the flow, the reference loop's stability beyond transients, IREF left open in the tracking mode, the reference's noise, 40 samples at slow, and TRACK edges during a supply ramp.

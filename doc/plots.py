@@ -17,6 +17,7 @@ sys.path.insert(0, str(ROOT))
 
 from linquad import measure  # noqa: E402
 from linquad.drift import STEPS  # noqa: E402
+from linquad.hold import SUPPLIES as HOLD_SUPPLIES, TEMPERATURES as HOLD_TEMPERATURES  # noqa: E402
 
 CONFIG = "signoff/linquad.toml"
 CORNERS = ("typ", "slow", "fast", "slow_hot", "fast_cold")
@@ -24,6 +25,7 @@ RANGES = {0: "500 kHz", 1: "2 MHz"}
 FREQUENCIES = {0: 500e3, 1: 2e6}
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
 SAMPLE = re.compile(r"^(\w+)_sample_(\d+)$")
+AT = re.compile(r"^(\w+?)_temp_[-\d.]+_vdd_[\d.]+$")
 DPI = 90
 CAPTION_INCHES = 0.4
 
@@ -59,7 +61,7 @@ class Run:
         """Run folders of a bench by corner, a list of samples for each."""
         found = {}
         for path in self.bench(name).iterdir():
-            sample = SAMPLE.match(path.name)
+            sample = SAMPLE.match(path.name) or AT.match(path.name)
             corner = sample[1] if sample else path.name
             if path.is_dir() and corner in CORNERS:
                 found.setdefault(corner, []).append(path)
@@ -201,8 +203,34 @@ def drift(run, target):
     save(figure, target)
 
 
+def hold(run, target):
+    """Tracking mode: lag at f against temperature with the code trimmed once at 27 °C and 1.2 V."""
+    folders = run.folders("hold_track")
+    corners = run.corners("hold_track")
+    figure, axes = plt.subplots(1, 2, figsize=(8, 3.6), sharey=True)
+    for axis, (range_, label) in zip(axes, RANGES.items()):
+        for corner in corners:
+            folder = folders[corner][0]
+            found = figures(folder / "command.log")
+            code = int(found["code"][range_])
+            lags = np.array([measure.ac_lag_deg(transfer(folder / f"hold{range_}_ac{index}.txt")[1][0])
+                             for index in range(len(HOLD_SUPPLIES) * len(HOLD_TEMPERATURES))])
+            lags = lags.reshape(len(HOLD_SUPPLIES), len(HOLD_TEMPERATURES))
+            middle = HOLD_SUPPLIES.index(1.2)
+            line, = axis.plot(HOLD_TEMPERATURES, lags[middle], marker=".", label=f"{corner}, code {code}")
+            axis.fill_between(HOLD_TEMPERATURES, lags.min(axis=0), lags.max(axis=0), color=line.get_color(), alpha=0.35, linewidth=0)
+        axis.axhspan(86, 94, color="0.9", zorder=0)
+        axis.set_xlabel("temperature (°C)")
+        axis.set_title(label, fontsize=10)
+        axis.grid(True, linewidth=0.3)
+        axis.legend(fontsize=7)
+    axes[0].set_ylabel("lag at f (deg)")
+    run.caption(figure, "Hold bench in the tracking mode, trimmed at 27 °C and 1.2 V, with the line at 1.2 V and a band over 1.08 to 1.32 V")
+    save(figure, target)
+
+
 def main():
-    parser = argparse.ArgumentParser(description="Draw response.png, lag_code.png, mismatch.png and drift.png "
+    parser = argparse.ArgumentParser(description="Draw response.png, lag_code.png, mismatch.png, drift.png and hold.png "
                                      "into doc/ from the corners and samples found in a signoff run folder.")
     parser.add_argument("folder", nargs="?", type=Path, default=ROOT / "build/plots",
                         help="the run's folder, the --out of signoff sim (default build/plots)")
@@ -211,7 +239,9 @@ def main():
     args = parser.parse_args()
     try:
         run = Run(args.folder, args.run)
-        for name, plot in (("response", response), ("lag_code", lag_code), ("mismatch", mismatch), ("drift", drift)):
+        plots = (("response", response), ("lag_code", lag_code), ("mismatch", mismatch), ("drift", drift),
+                 ("hold", hold))
+        for name, plot in plots:
             target = args.into / f"{name}.png"
             print(f"plots: drawing {target.name} from {run.spec}", flush=True)
             plot(run, target)

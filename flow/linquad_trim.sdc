@@ -11,7 +11,7 @@ set outputs [all_outputs]
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X $inputs
 set_load 0.01 $outputs
 
-# RANGE enters a synchronizer in the RTL, so its input delay only bounds the wire to the first stage
+# RANGE and TRACK enter synchronizers in the RTL, so their input delay only bounds the wire to the first stage
 set_input_delay -clock clk -max 20 $inputs
 set_input_delay -clock clk -min 0.5 $inputs
 set_output_delay -clock clk -max 20 $outputs

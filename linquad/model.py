@@ -18,7 +18,9 @@ from .trim import ROOT, TrimError
 MID_CODE = 8
 BANK = ("cpq", "cp", "cq")
 CARD_CODES = (0, MID_CODE, 15)
-DAC_BASE = 7
+
+# DAC units that no code switches: the base cell, and the pedestal too in tracking mode
+DAC_BASE = {"iref": 7, "track": 11}
 
 # exponents of the code scaling, each taken from the parameters named beside it
 SCALING = (("alpha_gm", ("gm1", "gm2", "gm3")), ("alpha_source", ("gsource",)),
@@ -30,6 +32,7 @@ TOP = ROOT / "spice/linquad.spice"
 HELD = ("p", "q", "r", "out")
 EXCITED = ("p", "q", "r", "out", "vdd", "ref")
 LEVELS = ["v(iin)", "v(xdut.xchain.q)", "v(xdut.xchain.r)", "v(iout)", "v(iref)"]
+PINS = "v(vdd) v(code0) v(code1) v(code2) v(code3) v(track)"
 
 
 class ModelError(RuntimeError):
@@ -56,6 +59,13 @@ def compile_model(folder):
     return target
 
 
+def dac_base(mode):
+    """Return the DAC units that no code switches in mode."""
+    if mode not in DAC_BASE:
+        raise ModelError(f"mode {mode!r}: the model bench knows only {', '.join(DAC_BASE)}")
+    return DAC_BASE[mode]
+
+
 def periphery():
     """Return the macro's chain without the core and the bank, as a subcircuit with P, Q and R as ports."""
     text = TOP.read_text()
@@ -64,12 +74,12 @@ def periphery():
         raise ModelError(f"{TOP.name} has no linquad_chain subcircuit")
     lines = found.group(0).splitlines()
     header = lines[0].split()
-    if header[2:] != ["VDD", "VSS", "IIN", "IOUT", "IREF", "RANGE", "CODE0", "CODE1", "CODE2", "CODE3", "G"]:
+    if header[2:] != ["VDD", "VSS", "IIN", "IOUT", "IREF", "RANGE", "CODE0", "CODE1", "CODE2", "CODE3", "TRACK", "G"]:
         raise ModelError(f"linquad_chain has the ports {' '.join(header[2:])}, not those the model bench expects")
     body = [line for line in lines[1:-1] if not re.match(r"(?i)x(core|cap)\s", line)]
     if len(body) != len(lines) - 4:
         raise ModelError("linquad_chain does not hold exactly one xcore and one xcap")
-    return [".subckt model_periphery VDD VSS IIN IOUT IREF RANGE CODE0 CODE1 CODE2 CODE3 Q R",
+    return [".subckt model_periphery VDD VSS IIN IOUT IREF RANGE CODE0 CODE1 CODE2 CODE3 TRACK Q R",
             *body, ".ends model_periphery"]
 
 
@@ -86,12 +96,19 @@ def transfer_lines(frequency, output="point", sweep=False):
     return lines
 
 
-def check_code(path, code, vdd):
-    """Raise ModelError unless the CODE pins in a wrdata file of v(code0) to v(code3) carry code."""
-    _, *bits = measure.read_wrdata(path, 4)
+def check_pins(path, code, mode, vdd):
+    """Raise ModelError unless the pins in a wrdata file of PINS carry the supply, code and the TRACK level of mode."""
+    _, supply, *bits, track = measure.read_wrdata(path, 6)
+
+    # A failed operating point falls back to ngspice's transient one at time 0, where the ramped supply is still off
+    if abs(supply[0] - vdd) > 1e-3 * vdd:
+        raise ModelError(f"{path.name}: VDD reads {supply[0]:.3g} V, not {vdd:g} V, so the operating point failed "
+                         f"and ngspice fell back to its transient one at time 0")
     carried = sum(2**bit for bit, volts in enumerate(bits) if volts[0] > vdd / 2)
     if carried != code:
         raise ModelError(f"{path.name}: the CODE pins carry code {carried}, not {code}")
+    if int(track[0] > vdd / 2) != trim.MODES[mode]:
+        raise ModelError(f"{path.name}: TRACK reads {track[0]:.3g} V, which is not {mode} mode")
 
 
 def read_point(path):
@@ -103,12 +120,12 @@ def chain(corner, range_, code):
     """Run the macro at code: its operating point, and at mid code the transfer at f and over the fit's band."""
     frequency = trim.FREQUENCIES[range_]
     mid = code == MID_CODE
-    control = ["op", "wrdata {op} " + " ".join(LEVELS), "wrdata {pins} v(code0) v(code1) v(code2) v(code3)"]
+    control = ["op", "wrdata {op} " + " ".join(LEVELS), f"wrdata {{pins}} {PINS}"]
     control += transfer_lines(frequency, sweep=True) if mid else []
     params = {"range": range_, "f_sig": f"{frequency:g}", "code": code}
     paths = corner.simulate(f"chain{range_}_{code}", f"macro, range {range_}, code {code}", params, control,
                             ["op", "pins", *(["point", "sweep"] if mid else [])])
-    check_code(paths["pins"], code, corner.vdd)
+    check_pins(paths["pins"], code, corner.mode, corner.vdd)
     _, *columns = measure.read_wrdata(paths["op"], len(LEVELS))
     levels = dict(zip(("p", "q", "r", "out", "ref"), (column[0] for column in columns)))
     if not mid:
@@ -119,6 +136,7 @@ def chain(corner, range_, code):
 def block_circuit(corner, range_, code):
     """Return the lines of the three block circuits, each with its own held nodes."""
     bits = [(code >> bit) & 1 for bit in range(4)]
+    track = trim.MODES[corner.mode]
     vdd = corner.vdd
     return [
         *periphery(),
@@ -137,8 +155,9 @@ def block_circuit(corner, range_, code):
         f"vbrng brng 0 dc {range_ * vdd:g}",
         f"vbrngb brngb 0 dc {(1 - range_) * vdd:g}",
 
-        # drivers, DAC, bias and output with their wire loads
-        "xperiphery vdd 0 xp xout xref xrange xc0 xc1 xc2 xc3 xq xr model_periphery",
+        # drivers, reference, DAC, bias and output with their wire loads
+        # IREF keeps its source in tracking mode too, where it sinks into its own diode and the DAC ignores it.
+        "xperiphery vdd 0 xp xout xref xrange xc0 xc1 xc2 xc3 xtrack xq xr model_periphery",
         "vxp xp 0 dc {vp0} ac {ap}",
         "vxq xq 0 dc {vq0} ac {aq}",
         "vxr xr 0 dc {vr0} ac {ar}",
@@ -148,6 +167,7 @@ def block_circuit(corner, range_, code):
         "cxref xref 0 1p",
         f"vxrange xrange 0 dc {range_ * vdd:g}",
         *[f"vxc{bit} xc{bit} 0 dc {level * vdd:g}" for bit, level in enumerate(bits)],
+        f"vxtrack xtrack 0 dc {track * vdd:g}",
 
         "vdd vdd 0 dc {vdd}",
     ]
@@ -247,6 +267,7 @@ def parameters(range_, levels, admittance, dc):
         "dc_p_a": dc["vkp"] + dc["vbp"] + dc["vxp"],
         "dc_q_a": dc["vkq"] + dc["vbq"] + dc["vxq"],
         "dc_r_a": dc["vkr"] + dc["vxr"],
+        "ref_out": abs(y("vxout", "ref")),
     }
     return values, checks
 
@@ -260,7 +281,7 @@ def model_circuit(card):
     return [
         f'.include "{ROOT / "benches/sources.spice"}"',
         card_line(card),
-        "ndut vdd vss iin iout iref range code0 code1 code2 code3 linquad_model",
+        "ndut vdd vss iin iout iref range code0 code1 code2 code3 track linquad_model",
     ]
 
 
@@ -288,14 +309,14 @@ def model_codes(corner, card, range_):
     frequency = trim.FREQUENCIES[range_]
     control = []
     for code in trim.CODES:
-        control += [f"alterparam code={code}", "reset", "op", f"wrdata {{pins{code}}} v(code0) v(code1) v(code2) v(code3)",
+        control += [f"alterparam code={code}", "reset", "op", f"wrdata {{pins{code}}} {PINS}",
                     *transfer_lines(frequency, f"ac{code}")]
     params = {"range": range_, "f_sig": f"{frequency:g}", "code": 0}
     outputs = [f"{kind}{code}" for code in trim.CODES for kind in ("pins", "ac")]
     paths = corner.simulate(f"model{range_}_codes", f"model, range {range_}, every code", params, control,
                             outputs, circuit=model_circuit(card))
     for code in trim.CODES:
-        check_code(paths[f"pins{code}"], code, corner.vdd)
+        check_pins(paths[f"pins{code}"], code, corner.mode, corner.vdd)
     return np.array([read_point(paths[f"ac{code}"]) for code in trim.CODES])
 
 
@@ -340,7 +361,7 @@ def characterise(corner, code):
         progress(f"range {range_} output DC {1e6 * values['iout_dc']:.3f} uA; checks: bank loss "
                  f"{1e6 * checks['bank_loss_s']:.3f} uS, rest P-Q coupling {1e6 * checks['rest_pq_s']:.3f} uS, "
                  f"DC sums at P {1e9 * checks['dc_p_a']:.2f} nA, Q {1e9 * checks['dc_q_a']:.2f} nA, "
-                 f"R {1e9 * checks['dc_r_a']:.2f} nA")
+                 f"R {1e9 * checks['dc_r_a']:.2f} nA, IREF to output {checks['ref_out']:.3g} A/A")
         results[range_] = (values, curves)
     return results
 
@@ -353,12 +374,15 @@ def positive(by_code, code, range_, name):
     return value
 
 
-def scaled_cards(by_code):
-    """Return the card of each range at mid code, with exponents of the code scaling below and above it."""
-    current = {code: np.log((DAC_BASE + code) / (DAC_BASE + MID_CODE)) for code in CARD_CODES}
+def scaled_cards(by_code, mode):
+    """Return the card of each range at mid code in mode, with exponents of the code scaling below and above it."""
+    base = dac_base(mode)
+    current = {code: np.log((base + code) / (base + MID_CODE)) for code in CARD_CODES}
     cards = {}
     for range_ in trim.FREQUENCIES:
         card = model_params(by_code[MID_CODE], range_)
+        card["n0"] = base
+        card["track_mode"] = trim.MODES[mode]
         for exponent, names in SCALING:
             for side, end in (("low", CARD_CODES[0]), ("high", CARD_CODES[-1])):
                 slopes = [np.log(positive(by_code, end, range_, name) / positive(by_code, MID_CODE, range_, name))
@@ -374,7 +398,7 @@ def compare(corner):
     """Compare the model with the macro at mid code and at every code in both ranges, and print the figures."""
     results = {code: characterise(corner, code) for code in CARD_CODES}
     by_code = {code: {range_: values for range_, (values, _) in found.items()} for code, found in results.items()}
-    cards = scaled_cards(by_code)
+    cards = scaled_cards(by_code, corner.mode)
 
     # the row: mid code with the card taken there
     for range_, (values, (netlist_point, frequencies, netlist_transfer)) in results[MID_CODE].items():
@@ -413,7 +437,8 @@ def compare(corner):
         figure("code_error_deg", float(np.max(np.abs(errors))))
 
     path = corner.folder / "cards.json"
-    path.write_text(json.dumps({"corner": corner.name, "cards": cards, "lags": curves}, indent=1) + "\n")
+    path.write_text(json.dumps({"corner": corner.name, "mode": corner.mode, "cards": cards, "lags": curves},
+                               indent=1) + "\n")
     progress(f"cards and the model's lag at every code, for the long runs, written to {path}")
 
 
@@ -424,6 +449,7 @@ def lag_deg(point):
 def main():
     try:
         corner = trim.Corner()
+        progress(f"{corner.mode} mode, DAC base of {dac_base(corner.mode)} units")
         ngspice.write_spiceinit(corner.folder, [compile_model(corner.folder)])
         compare(corner)
     except (ModelError, TrimError, SimulationError, MeasurementError) as error:

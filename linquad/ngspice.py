@@ -15,6 +15,13 @@ FAILURES = re.compile(
 )
 
 
+# When source stepping fails as well, ngspice goes on from the operating point of a transient at time 0, where the
+# ramped supply is still at 0 V. That is the right start for a transient, but an op, ac or dc analysis then runs
+# on a dead circuit, so in a deck that holds one the warning is a failed run.
+STEADY_ANALYSIS = re.compile(r"(?im)^\s*(op|ac|dc)\b")
+STEPPING_FAILED = re.compile(r"(?i)source stepping failed")
+
+
 class SimulationError(RuntimeError):
     pass
 
@@ -52,6 +59,8 @@ def run(deck, folder, name):
 
     text = log_path.read_text(errors="replace")
     failures = [line.strip() for line in text.splitlines() if FAILURES.search(line)]
+    if STEADY_ANALYSIS.search(deck):
+        failures += [line.strip() for line in text.splitlines() if STEPPING_FAILED.search(line)]
     if done.returncode != 0 or failures:
         said = f", {failures[0][:120]!r}" if failures else ""
         raise SimulationError(f"{name}: ngspice exit code {done.returncode}{said}, see {log_path}")

@@ -31,15 +31,28 @@ TRANSFER = "i(vload)/i(vsrc)"
 BRANCH = "+".join(f"@n.xdut.xchain.xbias.xmq{unit}.nsg13_lv_pmos[ids]" for unit in range(1, 5))
 OPERATING_POINT = ["op", f"let ibranch = {BRANCH}", "wrdata {op} ibranch v(code0) v(code1) v(code2) v(code3)"]
 
+# TRACK pin level by mode: IREF copies the external reference, track the internal one
+MODES = {"iref": 0, "track": 1}
+
 
 class TrimError(RuntimeError):
     pass
 
 
-class Corner:
-    """The sign-off tool's settings for one corner, from the environment."""
+def mode_from_arguments(arguments):
+    """Return the mode named by --mode MODE among arguments, iref when none is given."""
+    if not arguments:
+        return "iref"
+    if len(arguments) != 2 or arguments[0] != "--mode" or arguments[1] not in MODES:
+        raise TrimError(f"arguments {' '.join(arguments)!r}: expected --mode followed by one of {', '.join(MODES)}")
+    return arguments[1]
 
-    def __init__(self):
+
+class Corner:
+    """The sign-off tool's settings for one corner, from the environment, and the mode from the command line."""
+
+    def __init__(self, arguments=None):
+        self.mode = mode_from_arguments(sys.argv[1:] if arguments is None else arguments)
         names = ("HEADER", "NETLIST", "DIR", "CORNER", "VDD", "TEMP", "SEED")
         missing = [f"SIGNOFF_{name}" for name in names if f"SIGNOFF_{name}" not in os.environ]
         if missing:
@@ -60,8 +73,9 @@ class Corner:
     def deck(self, title, params, control, circuit=None):
         """Return a deck of the macro in its fixture, or of the given circuit lines in place of the fixture."""
         fixture = [f'.include "{ROOT / "benches/fixture.spice"}"'] if circuit is None else circuit
+        params = {**params, "track": MODES[self.mode]}
         lines = [
-            f"* linquad trim {title}, corner {self.name}",
+            f"* linquad trim {title}, corner {self.name}, {self.mode} mode",
             f'.include "{self.header}"',
             f'.include "{self.netlist}"',
             f'.include "{ROOT / "spice/linquad.spice"}"',
@@ -262,6 +276,7 @@ def run_ranges(name, per_range):
     """Run per_range(corner, range_) for both ranges at the sign-off tool's corner, exiting non-zero on a failure."""
     try:
         corner = Corner()
+        print(f"{name}: {corner.mode} mode", flush=True)
         ngspice.write_spiceinit(corner.folder)
         for range_ in FREQUENCIES:
             per_range(corner, range_)

@@ -3,10 +3,10 @@
 `include "disciplines.vams"
 `include "constants.vams"
 
-module linquad(vdd, vss, iin, iout, iref, range, code0, code1, code2, code3);
+module linquad(vdd, vss, iin, iout, iref, range, code0, code1, code2, code3, track);
     inout vdd, vss, iin, iout, iref;
-    input range, code0, code1, code2, code3;
-    electrical vdd, vss, iin, iout, iref, range, code0, code1, code2, code3;
+    input range, code0, code1, code2, code3, track;
+    electrical vdd, vss, iin, iout, iref, range, code0, code1, code2, code3, track;
     electrical q, r;
 
     // operating point at mid code
@@ -46,7 +46,13 @@ module linquad(vdd, vss, iin, iout, iref, range, code0, code1, code2, code3);
     parameter real cr = 1e-12 from [0:inf);
     parameter real cout = 0.1e-12 from [0:inf);
 
-    // code scaling, I = Iu (n0 + CODE), with exponents below and above mid code
+    // mode of the card, 0 for IREF mode and 1 for tracking mode
+    // A card holds the values of one mode, so the TRACK pin does not switch the model. It is only checked
+    // against track_mode, and a level that disagrees is reported as an error.
+    parameter integer track_mode = 0 from [0:1];
+
+    // code scaling, I = Iu (n0 + CODE), n0 = 7 in IREF mode and 16 in tracking mode, with exponents below and
+    // above mid code
     parameter real n0 = 7 from (0:inf);
     parameter real alpha_gm_low = 0.65 from [0:2];
     parameter real alpha_gm_high = 0.65 from [0:2];
@@ -62,7 +68,7 @@ module linquad(vdd, vss, iin, iout, iref, range, code0, code1, code2, code3);
     // width of the logic threshold, smooth so the solver sees no step
     parameter real vsmooth = 0.02 from (0:inf);
 
-    real threshold, code, high, current, scale_gm, scale_source, scale_p, scale_q, scale_r;
+    real threshold, code, high, follow, current, scale_gm, scale_source, scale_p, scale_q, scale_r;
     real gp, gq, cpq, cp, cq;
     real vp, vq, vr, vo;
 
@@ -75,10 +81,18 @@ module linquad(vdd, vss, iin, iout, iref, range, code0, code1, code2, code3);
              + 2.0 * (1 + tanh((V(code2, vss) - threshold) / vsmooth))
              + 4.0 * (1 + tanh((V(code3, vss) - threshold) / vsmooth));
 
-        // scale gm and the conductances with the DAC current, which follows IREF too
+        // check TRACK against the card
+        // The check waits for VDD above 0.6 V, because the solver starts from 0 V and the supply ramps up.
+        // ngspice prints $error and runs on, so the message holds "error:" for the benches' log search.
+        if (V(vdd, vss) > 0.6 && (V(track, vss) > threshold) != track_mode)
+            $error("linquad model error: V(track) = %g V, but the card is for track_mode = %d", V(track, vss),
+                   track_mode);
+
+        // scale gm and the conductances with the DAC current, which follows IREF in IREF mode alone
         // The source at Q has its own exponent, because its gate line couples Q back into it.
         // The floor keeps pow() real while the operating point search passes through IREF near 0 V.
-        current = (n0 + code) / (n0 + 8) * max(0.01, 1 + gref * (V(iref, vss) - vref0) / iref0);
+        follow = track_mode ? 0 : gref * (V(iref, vss) - vref0) / iref0;
+        current = (n0 + code) / (n0 + 8) * max(0.01, 1 + follow);
         if (code < 8) begin
             scale_gm = pow(current, alpha_gm_low);
             scale_source = pow(current, alpha_source_low);
@@ -130,7 +144,7 @@ module linquad(vdd, vss, iin, iout, iref, range, code0, code1, code2, code3);
         I(iout, vss) <+ mirror * gmirror * scale_gm * vr + gout * scale_gm * vo - iout_dc;
         I(iout, vss) <+ ddt(cout * V(iout, vss));
 
-        // reference pin, a diode-connected input
+        // reference pin, a diode-connected input that sinks its current in both modes
         I(iref, vss) <+ iref0 + gref * (V(iref, vss) - vref0);
     end
 endmodule

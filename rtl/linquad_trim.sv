@@ -3,15 +3,18 @@
 module linquad_trim #(
     parameter int SETTLE_CYCLES = 200,          // 20 us at 10 MHz
     parameter int RANGE_BLANK_CYCLES = 128,     // 12.8 us at 10 MHz
+    parameter int TRACK_BLANK_CYCLES = 400,     // 40 us at 10 MHz, twice the reference's start-up
     parameter int ANSWER_TIMEOUT_CYCLES = 1000  // 100 us, over twice a 20-cycle average at 500 kHz
 ) (
     // start, err and err_valid come from the chip's sequencer and demodulator in
     // the clk domain, and rst_n is released synchronously by the chip's reset
-    // synchronizer, so none of them has a synchronizer here. RANGE is a pin.
+    // synchronizer, so none of them has a synchronizer here. RANGE and TRACK
+    // are pins.
     input  logic              clk,
     input  logic              rst_n,
     input  logic              start,
     input  logic              range,
+    input  logic              track,
     output logic              meas_req,
     input  logic signed [7:0] err,
     input  logic              err_valid,
@@ -22,7 +25,8 @@ module linquad_trim #(
 
     localparam int TIMER_CYCLES = SETTLE_CYCLES > ANSWER_TIMEOUT_CYCLES ? SETTLE_CYCLES : ANSWER_TIMEOUT_CYCLES;
     localparam int TIMER_WIDTH = $clog2(TIMER_CYCLES + 1);
-    localparam int BLANK_WIDTH = $clog2(RANGE_BLANK_CYCLES + 1);
+    localparam int BLANK_CYCLES = RANGE_BLANK_CYCLES > TRACK_BLANK_CYCLES ? RANGE_BLANK_CYCLES : TRACK_BLANK_CYCLES;
+    localparam int BLANK_WIDTH = $clog2(BLANK_CYCLES + 1);
 
     typedef enum logic [1:0] {IDLE, SETTLE, WAIT, DRAIN} state_t;
     typedef enum logic [1:0] {SAR, LOWER, UPPER} step_t;
@@ -31,26 +35,29 @@ module linquad_trim #(
     step_t step;
     logic [1:0] bit_index;
     logic [TIMER_WIDTH-1:0] timer;
-    logic [BLANK_WIDTH-1:0] blank_count;
+    logic [BLANK_WIDTH-1:0] blank_count, blank_next;
     logic [7:0] lower_magnitude;
     logic [2:0] range_sync;
+    logic [2:0] track_sync;
     logic start_last;
     logic stale;
 
     // Decode edges and the measurement
-    logic start_edge, range_edge, restart, blanking, answer, accept, timed_out, abandon, err_positive;
+    logic start_edge, range_edge, track_edge, restart, blanking, answer, accept, timed_out, abandon, err_positive;
     logic [7:0] err_magnitude;
     logic [3:0] sar_code;
 
     assign start_edge = start && !start_last;
     assign range_edge = range_sync[2] ^ range_sync[1];
+    assign track_edge = track_sync[2] ^ track_sync[1];
     assign blanking = blank_count != 0;
     assign err_positive = !err[7] && err != 0;
     assign err_magnitude = err[7] ? 8'(-err) : 8'(err);
 
-    // Trim again on start, and on a RANGE edge once a trim has been started,
-    // because the two ranges can trim to different codes
-    assign restart = start_edge || (range_edge && (busy || done));
+    // Trim again on start, and on a RANGE or TRACK edge once a trim has been
+    // started, because the two ranges and the two references can trim to
+    // different codes
+    assign restart = start_edge || ((range_edge || track_edge) && (busy || done));
 
     // A pulse seen while meas_req is still high was sent before the chain saw
     // the request, so it answers nothing
@@ -74,26 +81,37 @@ module linquad_trim #(
             sar_code[bit_index - 1] = 1'b1;
     end
 
-    // Synchronize RANGE and delay start
+    // Synchronize RANGE and TRACK and delay start
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             range_sync <= '0;
+            track_sync <= '0;
             start_last <= 1'b0;
         end else begin
             range_sync <= {range_sync[1:0], range};
+            track_sync <= {track_sync[1:0], track};
             start_last <= start;
         end
     end
 
-    // Count the blanking window after a RANGE edge. It starts two cycles after
-    // the pin edge, behind the synchronizer, and still lasts over 10 us.
+    // Open the blanking window on a RANGE or TRACK edge. An edge only ever
+    // lengthens the window, so it ends when the later of the two has run out.
+    always_comb begin
+        blank_next = blanking ? blank_count - 1'b1 : '0;
+        if (range_edge && blank_next < BLANK_WIDTH'(RANGE_BLANK_CYCLES))
+            blank_next = BLANK_WIDTH'(RANGE_BLANK_CYCLES);
+        if (track_edge && blank_next < BLANK_WIDTH'(TRACK_BLANK_CYCLES))
+            blank_next = BLANK_WIDTH'(TRACK_BLANK_CYCLES);
+    end
+
+    // Count the window down. It starts two cycles after the pin edge, behind
+    // the synchronizer, and still covers 10 us after a RANGE edge and 40 us
+    // after a TRACK edge.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
             blank_count <= '0;
-        else if (range_edge)
-            blank_count <= BLANK_WIDTH'(RANGE_BLANK_CYCLES);
-        else if (blanking)
-            blank_count <= blank_count - 1'b1;
+        else
+            blank_count <= blank_next;
     end
 
     // Note an answer owed to an abandoned request

@@ -1,10 +1,11 @@
 * linquad quadrature phase shifter
 
 * signal chain, with the gate of M2 as the port G so a loop-gain bench can open it
-.subckt linquad_chain VDD VSS IIN IOUT IREF RANGE CODE0 CODE1 CODE2 CODE3 G
+.subckt linquad_chain VDD VSS IIN IOUT IREF RANGE CODE0 CODE1 CODE2 CODE3 TRACK G
 
-xdrv VDD VSS RANGE CODE0 CODE1 CODE2 CODE3 RNG RNGB C0 C0B C1 C1B C2 C2B C3 C3B linquad_drivers
-xdac VDD VSS IREF C0 C0B C1 C1B C2 C2B C3 C3B IDAC linquad_dac
+xdrv VDD VSS RANGE TRACK CODE0 CODE1 CODE2 CODE3 RNG RNGB TRK TRKB C0 C0B C1 C1B C2 C2B C3 C3B linquad_drivers
+xref VDD VSS TRK TRKB REF linquad_ref
+xdac VDD VSS IREF REF TRK TRKB C0 C0B C1 C1B C2 C2B C3 C3B IDAC linquad_dac
 xbias VDD VSS IDAC IIN Q VCAS NREF linquad_bias
 xcore VDD VSS IIN Q R G linquad_core
 xcap VDD VSS IIN Q RNG RNGB linquad_capbank
@@ -26,9 +27,12 @@ cest_c0_route C0 VSS 20f
 cest_c1_route C1 VSS 20f
 cest_c2_route C2 VSS 20f
 cest_c3_route C3 VSS 20f
+cest_ref_route REF VSS 30f
+cest_trk_route TRK VSS 20f
+cest_trkb_route TRKB VSS 20f
 
 .ends linquad_chain
 
-.subckt linquad VDD VSS IIN IOUT IREF RANGE CODE0 CODE1 CODE2 CODE3
-xchain VDD VSS IIN IOUT IREF RANGE CODE0 CODE1 CODE2 CODE3 IIN linquad_chain
+.subckt linquad VDD VSS IIN IOUT IREF RANGE CODE0 CODE1 CODE2 CODE3 TRACK
+xchain VDD VSS IIN IOUT IREF RANGE CODE0 CODE1 CODE2 CODE3 TRACK IIN linquad_chain
 .ends linquad

@@ -198,23 +198,25 @@ FITTED = {
 }
 
 
-def scaled_values(range_, code):
-    """Parameters that follow (7 + code)^exponent about mid code, with other exponents below and above it."""
+def scaled_values(range_, code, units):
+    """Parameters that follow (units + code)^exponent about mid code, with other exponents below and above it."""
     base = expected_parameters()
     base["cpq"] = 84.9e-12 if range_ == 0 else 19.3e-12
     base["gm1"] *= 1 + 0.1 * range_
-    ratio = (model.DAC_BASE + code) / (model.DAC_BASE + model.MID_CODE)
+    ratio = (units + code) / (units + model.MID_CODE)
     for name, (below, above) in EXPONENTS.items():
         base[name] *= ratio ** (below if code < model.MID_CODE else above)
     return base
 
 
-def by_code():
-    return {code: {range_: scaled_values(range_, code) for range_ in trim.FREQUENCIES} for code in model.CARD_CODES}
+def by_code(units=7):
+    return {code: {range_: scaled_values(range_, code, units) for range_ in trim.FREQUENCIES}
+            for code in model.CARD_CODES}
 
 
-def test_scaling_exponents_from_three_codes():
-    cards = model.scaled_cards(by_code())
+@pytest.mark.parametrize("mode, units", [("iref", 7), ("track", 11)])
+def test_scaling_exponents_from_three_codes(mode, units):
+    cards = model.scaled_cards(by_code(units), mode)
     for range_, card in cards.items():
         for exponent, names in FITTED.items():
             below = np.mean([EXPONENTS[name][0] for name in names])
@@ -227,7 +229,7 @@ def test_scaling_exponents_from_three_codes():
 
 def test_card_takes_the_mid_code_and_both_banks():
     found = by_code()
-    cards = model.scaled_cards(found)
+    cards = model.scaled_cards(found, "iref")
     for range_, card in cards.items():
         mid = found[model.MID_CODE][range_]
         assert card["gm1"] == pytest.approx(mid["gm1"])
@@ -242,14 +244,14 @@ def test_scaling_without_an_end_code_fails():
     found = by_code()
     del found[15]
     with pytest.raises(KeyError):
-        model.scaled_cards(found)
+        model.scaled_cards(found, "iref")
 
 
 def test_scaling_without_a_parameter_fails():
     found = by_code()
     del found[0][1]["cr"]
     with pytest.raises(KeyError):
-        model.scaled_cards(found)
+        model.scaled_cards(found, "iref")
 
 
 # The fit takes the logarithm of each ratio, so a zero, negative or NaN parameter must be refused
@@ -258,4 +260,125 @@ def test_scaling_refuses_a_garbled_parameter(garbled):
     found = by_code()
     found[0][0]["cp"] = garbled
     with pytest.raises(model.ModelError):
-        model.scaled_cards(found)
+        model.scaled_cards(found, "iref")
+
+
+# modes
+
+def test_dac_base_by_mode():
+    assert model.dac_base("iref") == 7
+    assert model.dac_base("track") == 11
+    assert set(model.DAC_BASE) == set(trim.MODES)
+
+
+@pytest.mark.parametrize("mode", ["internal", "TRACK", ""])
+def test_unknown_mode_is_refused(mode):
+    with pytest.raises(model.ModelError):
+        model.dac_base(mode)
+    with pytest.raises(model.ModelError):
+        model.scaled_cards(by_code(), mode)
+
+
+@pytest.mark.parametrize("arguments", [["--mode", "internal"], ["--mode"], ["--track"]])
+def test_bench_refuses_a_bad_mode(monkeypatch, capsys, arguments):
+    # The mode is read before anything is simulated, so the bench stops without its corner settings
+    monkeypatch.setattr(sys, "argv", ["linquad.model", *arguments])
+    with pytest.raises(SystemExit) as stopped:
+        model.main()
+    print(f"exit: {stopped.value.code}")
+    assert "expected --mode" in str(stopped.value.code)
+
+
+@pytest.mark.parametrize("mode, units, level", [("iref", 7, 0), ("track", 11, 1)])
+def test_card_carries_the_mode(mode, units, level):
+    for card in model.scaled_cards(by_code(units), mode).values():
+        assert card["n0"] == units
+        assert card["track_mode"] == level
+        assert f"n0={units} " in model.card_line(card)
+        assert f"track_mode={level} " in model.card_line(card)
+
+
+def test_scaling_with_the_other_base_differs():
+    # Exponents fitted with the IREF base from tracking-mode values come out wrong, so the base must follow the mode
+    card = model.scaled_cards(by_code(16), "iref")[0]
+    print(f"alpha_gm_low {card['alpha_gm_low']:.4f} with the wrong base")
+    assert card["alpha_gm_low"] != pytest.approx(np.mean([EXPONENTS[name][0] for name in FITTED["alpha_gm"]]), rel=0.05)
+
+
+# periphery and pins
+
+CHAIN = """.subckt linquad_chain {ports}
+xdrv VDD VSS RANGE TRACK CODE0 CODE1 CODE2 CODE3 RNG RNGB TRK TRKB C0 C0B C1 C1B C2 C2B C3 C3B linquad_drivers
+xref VDD VSS TRK TRKB REF linquad_ref
+xcore VDD VSS IIN Q R G linquad_core
+xcap VDD VSS IIN Q RNG RNGB linquad_capbank
+cest_q_route Q VSS 100f
+.ends linquad_chain
+"""
+PORTS = "VDD VSS IIN IOUT IREF RANGE CODE0 CODE1 CODE2 CODE3 TRACK G"
+
+
+def test_periphery_of_the_macro():
+    lines = model.periphery()
+    print(lines[0])
+    assert lines[0] == ".subckt model_periphery VDD VSS IIN IOUT IREF RANGE CODE0 CODE1 CODE2 CODE3 TRACK Q R"
+    assert lines[-1] == ".ends model_periphery"
+    assert not any(line.lower().startswith(("xcore", "xcap")) for line in lines)
+    assert any(line.startswith("xref ") for line in lines)
+
+
+def test_periphery_keeps_the_reference(tmp_path, monkeypatch):
+    path = tmp_path / "linquad.spice"
+    path.write_text(CHAIN.format(ports=PORTS))
+    monkeypatch.setattr(model, "TOP", path)
+    lines = model.periphery()
+    assert lines[1:-1] == [line for line in CHAIN.splitlines()[1:-1] if not line.startswith(("xcore", "xcap"))]
+
+
+@pytest.mark.parametrize("ports", ["VDD VSS IIN IOUT IREF RANGE CODE0 CODE1 CODE2 CODE3 G",
+                                   "VDD VSS IIN IOUT IREF RANGE CODE0 CODE1 CODE2 CODE3 G TRACK",
+                                   "VDD VSS IIN IOUT IREF RANGE TRACK CODE0 CODE1 CODE2 CODE3 G"])
+def test_periphery_refuses_other_ports(tmp_path, monkeypatch, ports):
+    path = tmp_path / "linquad.spice"
+    path.write_text(CHAIN.format(ports=ports))
+    monkeypatch.setattr(model, "TOP", path)
+    with pytest.raises(model.ModelError, match="ports"):
+        model.periphery()
+
+
+def write_pin_file(path, volts):
+    """Write a wrdata file of PINS at one operating point."""
+    path.write_text(" ".join(f"0 {level:.15e}" for level in volts) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("mode, track", [("iref", 0.0), ("track", 1.2)])
+def test_pins_carrying_code_and_mode_pass(tmp_path, mode, track):
+    path = write_pin_file(tmp_path / "pins.txt", [1.2, 1.2, 0.0, 0.0, 1.2, track])
+    model.check_pins(path, 9, mode, 1.2)
+
+
+@pytest.mark.parametrize("mode, track", [("iref", 1.2), ("track", 0.0), ("track", 0.5)])
+def test_pins_in_the_other_mode_fail(tmp_path, mode, track):
+    path = write_pin_file(tmp_path / "pins.txt", [1.2, 1.2, 0.0, 0.0, 1.2, track])
+    with pytest.raises(model.ModelError, match="TRACK"):
+        model.check_pins(path, 9, mode, 1.2)
+
+
+def test_pins_carrying_another_code_fail(tmp_path):
+    path = write_pin_file(tmp_path / "pins.txt", [1.2, 1.2, 0.0, 0.0, 1.2, 1.2])
+    with pytest.raises(model.ModelError, match="carry code 9"):
+        model.check_pins(path, 8, "track", 1.2)
+
+
+def test_fallen_back_operating_point_fails(tmp_path):
+    # Every pin near 0 V reads as code 0 in IREF mode, so only the supply tells the failed operating point apart
+    path = write_pin_file(tmp_path / "pins.txt", [-2e-12, -2e-12, -2e-12, -1e-12, -1e-12, -6.7e-11])
+    with pytest.raises(model.ModelError, match="operating point failed"):
+        model.check_pins(path, 0, "iref", 1.2)
+
+
+def test_pin_file_without_track_fails(tmp_path):
+    path = write_pin_file(tmp_path / "pins.txt", [1.2, 1.2, 0.0, 0.0, 1.2])
+    with pytest.raises(MeasurementError):
+        model.check_pins(path, 9, "iref", 1.2)

@@ -27,7 +27,7 @@ def corner(tmp_path, monkeypatch):
                 "CORNER": "typ", "VDD": "1.2", "TEMP": "27", "SEED": "1"}
     for name, value in settings.items():
         monkeypatch.setenv(f"SIGNOFF_{name}", str(value))
-    return trim.Corner()
+    return trim.Corner([])
 
 
 def write_pins(path, volts):
@@ -176,3 +176,23 @@ def test_garbled_supply_record_fails(garble):
     if garble != "nan in reference" and garble != "short reference":
         with pytest.raises(MeasurementError):
             trim.supply_ua(time, supply, F)
+
+
+def test_mode_defaults_to_iref():
+    assert trim.mode_from_arguments([]) == "iref"
+
+
+def test_mode_track():
+    assert trim.mode_from_arguments(["--mode", "track"]) == "track"
+
+
+@pytest.mark.parametrize("arguments", [["--mode"], ["--mode", "internal"], ["--track"], ["--mode", "track", "extra"]])
+def test_mode_refuses_other_arguments(arguments):
+    with pytest.raises(trim.TrimError):
+        trim.mode_from_arguments(arguments)
+
+
+def test_deck_sets_the_track_pin(corner):
+    assert ".param range=0 track=0" in corner.deck("test", {"range": 0}, [])
+    corner.mode = "track"
+    assert ".param range=0 track=1" in corner.deck("test", {"range": 0}, [])

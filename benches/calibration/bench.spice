@@ -22,7 +22,7 @@ rpin2 drive2 pin2 1k
 rpin3 drive3 pin3 1k
 
 * the model as the chain, its CODE pins on the controller
-ndut vdd vss iin iout iref range pin0 pin1 pin2 pin3 linquad_model
+ndut vdd vss iin iout iref range pin0 pin1 pin2 pin3 track linquad_model
 
 * detector: source and load currents at 1 V per uA
 hsource source 0 vsrc 1meg

@@ -24,6 +24,7 @@ module linquad_calibration #(
         .rst_n(rst_n),
         .start(start),
         .range(range),
+        .track(1'b0),
         .meas_req(meas_req),
         .err(err),
         .err_valid(err_valid),

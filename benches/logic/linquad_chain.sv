@@ -4,21 +4,25 @@
 
 module linquad_chain #(
     parameter logic [15:0] SEED = 16'hACE1,
-    parameter int WINDOW_CYCLES = 100  // 10 us after a RANGE edge
+    parameter int WINDOW_CYCLES = 100,       // 10 us after a RANGE edge
+    parameter int TRACK_WINDOW_CYCLES = 200  // 20 us, the internal reference's start-up after a TRACK edge
 ) (
     input  logic              clk,
     input  logic              rst_n,
     input  logic              meas_req,
     input  logic [3:0]        code,
     input  logic              range,
+    input  logic              track,
     output logic signed [7:0] err = 'x,
     output logic              err_valid
 );
 
     localparam int QUEUE_DEPTH = 16;
 
-    // err of every code in both ranges, loaded by the testbench
+    // err of every code in both ranges, loaded by the testbench, with IREF
+    // (err_table) and with the internal reference (track_table)
     logic signed [7:0] err_table [0:1][0:15];
+    logic signed [7:0] track_table [0:1][0:15];
 
     // Stray pulses while no request is pending: 0 for none, 1 for every cycle,
     // N for about one cycle in N
@@ -39,6 +43,7 @@ module linquad_chain #(
     logic queue_lost [0:QUEUE_DEPTH-1];
     logic queue_late [0:QUEUE_DEPTH-1];
     logic queue_range [0:QUEUE_DEPTH-1];
+    logic queue_track [0:QUEUE_DEPTH-1];
     int queue_head = 0;
     int queue_count = 0;
     int last_due = 0;
@@ -49,10 +54,17 @@ module linquad_chain #(
     int dropped = 0;
     int overflows = 0;
     int last_range_edge = -1000000;
+    int last_track_edge = -1000000;
     logic range_last;
+    logic track_last;
 
     function automatic logic signed [7:0] wrong(input logic signed [7:0] value);
         return value > 0 ? -8'sd100 : 8'sd100;
+    endfunction
+
+    function automatic logic signed [7:0] table_err(input logic track_value, input logic range_value,
+                                                    input logic [3:0] index);
+        return track_value ? track_table[range_value][index] : err_table[range_value][index];
     endfunction
 
     function automatic logic [15:0] step_lfsr(input logic [15:0] value);
@@ -73,33 +85,38 @@ module linquad_chain #(
             err_valid <= 1'b0;
             err <= held;
             range_last <= range;
+            track_last <= track;
         end else begin
             logic in_window;
             logic answered;
             logic signed [7:0] value;
             int due, slot;
 
-            // Track RANGE at the pin
+            // Follow RANGE and TRACK at the pins
             cycle <= cycle + 1;
             range_last <= range;
+            track_last <= track;
             if (range !== range_last)
                 last_range_edge <= cycle;
-            in_window = cycle - last_range_edge < WINDOW_CYCLES;
+            if (track !== track_last)
+                last_track_edge <= cycle;
+            in_window = cycle - last_range_edge < WINDOW_CYCLES || cycle - last_track_edge < TRACK_WINDOW_CYCLES;
 
             lfsr <= step_lfsr(lfsr);
             err_valid <= 1'b0;
             err <= held;
             answered = 1'b0;
 
-            // Answer the oldest request when due, with a wrong err inside the window
-            // or when RANGE has moved since the request
+            // Answer the oldest request when due, with a wrong err inside a window
+            // or when RANGE or TRACK has moved since the request
             if (queue_count > 0 && cycle >= queue_due[queue_head]) begin
                 if (queue_lost[queue_head]) begin
                     dropped++;
                     lost_last = 1'b1;
                 end else begin
-                    value = err_table[range][queue_code[queue_head]];
-                    if (in_window || queue_late[queue_head] || queue_range[queue_head] !== range)
+                    value = table_err(track, range, queue_code[queue_head]);
+                    if (in_window || queue_late[queue_head] || queue_range[queue_head] !== range
+                        || queue_track[queue_head] !== track)
                         value = wrong(value);
                     held <= value;
                     err <= value;
@@ -127,6 +144,7 @@ module linquad_chain #(
                     queue_lost[slot] = deaf || requests == drop_request;
                     queue_late[slot] = requests == late_request;
                     queue_range[slot] = range;
+                    queue_track[slot] = track;
                     queue_count++;
                     last_due = due;
                 end
@@ -136,7 +154,7 @@ module linquad_chain #(
                 // Emit a stray pulse that would mislead a controller taking it. A
                 // lost answer holds strays off until the next request, since the
                 // controller still waits for it and takes the first pulse.
-                err <= wrong(err_table[range][code]);
+                err <= wrong(table_err(track, range, code));
                 err_valid <= 1'b1;
             end
         end

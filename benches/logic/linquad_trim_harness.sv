@@ -5,6 +5,7 @@
 module linquad_trim_harness #(
     parameter int SETTLE_CYCLES = 200,
     parameter int RANGE_BLANK_CYCLES = 128,
+    parameter int TRACK_BLANK_CYCLES = 400,
     parameter int ANSWER_TIMEOUT_CYCLES = 1000,
     parameter logic [15:0] SEED = 16'hACE1,
     parameter string LABEL = "standard"
@@ -14,13 +15,15 @@ module linquad_trim_harness #(
 );
 
     localparam int WINDOW_CYCLES = 100;       // 10 us, the specification's window
-    localparam int SYNC_CYCLES = 3;           // RANGE reaches the controller through two flip-flops
+    localparam int TRACK_WINDOW_CYCLES = 200; // 20 us, the internal reference's start-up
+    localparam int SYNC_CYCLES = 3;           // RANGE and TRACK reach the controller through two flip-flops
     localparam int MAX_REQUESTS = 6;          // 4 SAR steps and 2 neighbour measurements
     localparam int LIMIT_CYCLES = 20000;
     localparam int HOLD_CYCLES = 300;
 
     logic start = 1'b0;
     logic range = 1'b0;
+    logic track = 1'b0;
     logic meas_req, err_valid, busy, done;
     logic signed [7:0] err;
     logic [3:0] code;
@@ -33,14 +36,15 @@ module linquad_trim_harness #(
     linquad_trim #(
         .SETTLE_CYCLES(SETTLE_CYCLES),
         .RANGE_BLANK_CYCLES(RANGE_BLANK_CYCLES),
+        .TRACK_BLANK_CYCLES(TRACK_BLANK_CYCLES),
         .ANSWER_TIMEOUT_CYCLES(ANSWER_TIMEOUT_CYCLES)
     ) dut (
-        .clk(clk), .rst_n(rst_n), .start(start), .range(range), .meas_req(meas_req),
+        .clk(clk), .rst_n(rst_n), .start(start), .range(range), .track(track), .meas_req(meas_req),
         .err(err), .err_valid(err_valid), .code(code), .busy(busy), .done(done)
     );
 
-    linquad_chain #(.SEED(SEED), .WINDOW_CYCLES(WINDOW_CYCLES)) chain (
-        .clk(clk), .rst_n(rst_n), .meas_req(meas_req), .code(code), .range(range),
+    linquad_chain #(.SEED(SEED), .WINDOW_CYCLES(WINDOW_CYCLES), .TRACK_WINDOW_CYCLES(TRACK_WINDOW_CYCLES)) chain (
+        .clk(clk), .rst_n(rst_n), .meas_req(meas_req), .code(code), .range(range), .track(track),
         .err(err), .err_valid(err_valid)
     );
 
@@ -52,9 +56,10 @@ module linquad_trim_harness #(
     // Check the outputs and the request rules at every edge
     logic checking = 1'b0;
     logic [3:0] code_last;
-    logic busy_last, meas_req_last, range_last;
+    logic busy_last, meas_req_last, range_last, track_last;
     int since_code = 0;
     int since_range = 1000000;
+    int since_track = 1000000;
     int since_request = 1000000;
     logic moved = 1'b1;
 
@@ -69,6 +74,7 @@ module linquad_trim_harness #(
 
             since_code = code !== code_last ? 0 : since_code + 1;
             since_range = range !== range_last ? 0 : since_range + 1;
+            since_track = track !== track_last ? 0 : since_track + 1;
 
             if (code !== code_last) begin
                 if (busy_last === 1'b0 && busy === 1'b0)
@@ -91,6 +97,8 @@ module linquad_trim_harness #(
                 // Allow a request made before the controller can have seen the edge
                 if (since_range >= SYNC_CYCLES && since_range < WINDOW_CYCLES)
                     fail($sformatf("meas_req %0d cycles after a RANGE edge", since_range));
+                if (since_track >= SYNC_CYCLES && since_track < TRACK_WINDOW_CYCLES)
+                    fail($sformatf("meas_req %0d cycles after a TRACK edge", since_track));
 
                 // Ask again at the same code only after the timeout, the settling time
                 // and the wait for the lost answer
@@ -101,7 +109,7 @@ module linquad_trim_harness #(
             // Note whether anything but the timeout can explain the next request
             if (meas_req === 1'b1)
                 moved = 1'b0;
-            else if (err_valid === 1'b1 || start === 1'b1 || since_code == 0 || since_range == 0)
+            else if (err_valid === 1'b1 || start === 1'b1 || since_code == 0 || since_range == 0 || since_track == 0)
                 moved = 1'b1;
             since_request = meas_req === 1'b1 ? 0 : since_request + 1;
         end
@@ -110,6 +118,7 @@ module linquad_trim_harness #(
         busy_last <= busy;
         meas_req_last <= meas_req;
         range_last <= range;
+        track_last <= track;
     end
 
     // Load err(code) = slope * (crossing - code) + offset, saturated, in both ranges
@@ -126,12 +135,22 @@ module linquad_trim_harness #(
         load_line(1, slope, crossing, offset);
     endtask
 
-    // Find the code nearest 90 degrees over all 16 codes, the lower one on a tie
+    // Load the same kind of line for the internal reference
+    task automatic load_track_line(input int range_index, input int slope, input int crossing, input int offset);
+        for (int index = 0; index < 16; index++) begin
+            int value = slope * (crossing - index) + offset;
+            value = value > 127 ? 127 : value < -128 ? -128 : value;
+            chain.track_table[range_index][index] = 8'(value);
+        end
+    endtask
+
+    // Find the code nearest 90 degrees over all 16 codes, the lower one on a
+    // tie, in the mode that TRACK selects now
     function automatic int expected(input int range_index);
         int best = 0;
         int best_magnitude = 1000;
         for (int index = 0; index < 16; index++) begin
-            int value = chain.err_table[range_index][index];
+            int value = chain.table_err(track, range_index, index);
             int magnitude = value < 0 ? -value : value;
             if (magnitude < best_magnitude) begin
                 best = index;
@@ -151,6 +170,18 @@ module linquad_trim_harness #(
         if (range !== value) begin
             @(negedge clk) range = value;
             repeat (RANGE_BLANK_CYCLES + 50) @(posedge clk);
+        end
+    endtask
+
+    // Let the owed answers arrive, then change TRACK and wait out its window
+    task automatic set_track(input logic value);
+        for (int count = 0; count < LIMIT_CYCLES && chain.queue_count != 0; count++)
+            @(posedge clk);
+        if (chain.queue_count != 0)
+            fail($sformatf("%0d answers still owed before the case", chain.queue_count));
+        if (track !== value) begin
+            @(negedge clk) track = value;
+            repeat (TRACK_BLANK_CYCLES + 50) @(posedge clk);
         end
     endtask
 
@@ -388,6 +419,156 @@ module linquad_trim_harness #(
         @(negedge clk) requests = 0;
         wait_done(finished);
         report(name, finished, !from_range, MAX_REQUESTS, result);
+    endtask
+
+    // Fail unless the edge on a pin has just restarted the trim at code 8
+    task automatic check_restart(input string name, input string pin);
+        if (code !== 4'd8 || busy !== 1'b1 || done !== 1'b0)
+            fail($sformatf("%s: code %0d busy %b done %b after the %s edge", name, code, busy, done, pin));
+    endtask
+
+    // Toggle TRACK both ways before any start. Neither edge may begin a trim.
+    task automatic track_before_start_case(input string name);
+        logic quiet = 1'b1;
+        int first_request = chain.requests;
+        string verdict;
+        if (busy !== 1'b0 || done !== 1'b0)
+            fail($sformatf("%s: a trim was started before the case", name));
+        repeat (2) begin
+            @(negedge clk) track = !track;
+            repeat (TRACK_BLANK_CYCLES + 50) begin
+                @(posedge clk);
+                quiet = quiet && busy === 1'b0 && done === 1'b0 && code === 4'd0 && meas_req === 1'b0;
+            end
+        end
+        cases++;
+        verdict = quiet && chain.requests == first_request ? "ok" : "FAIL";
+        $display("case %s: busy %b done %b code %0d, %0d requests %s", name, busy, done, code,
+                 chain.requests - first_request, verdict);
+        if (verdict != "ok")
+            failures++;
+    endtask
+
+    // Load different lines for the two references in both ranges
+    task automatic load_modes();
+        load_line(0, 8, 3, 3);
+        load_line(1, 8, 11, 3);
+        load_track_line(0, 8, 6, 3);
+        load_track_line(1, 8, 13, 3);
+    endtask
+
+    // Toggle TRACK after a given request or answer of a trim in range 0. The
+    // trim must begin again at code 8 and end on the code of the other reference.
+    task automatic track_edge_case(input string name, input logic from_track, input int at_request,
+                                   input int at_answer, input int delay_cycles);
+        logic finished;
+        int result;
+        int first_answer;
+        set_range(1'b0);
+        set_track(from_track);
+        load_modes();
+        pulse_start();
+        first_answer = chain.answers;
+        while (requests < at_request || chain.answers - first_answer < at_answer)
+            @(posedge clk);
+        repeat (delay_cycles) @(posedge clk);
+        @(negedge clk) track = !from_track;
+
+        // Count the measurements of the new search only
+        repeat (SYNC_CYCLES) @(posedge clk);
+        @(negedge clk) requests = 0;
+        check_restart(name, "TRACK");
+        wait_done(finished);
+        report(name, finished, 0, MAX_REQUESTS, result);
+    endtask
+
+    // Start inside the window of a TRACK edge made while idle
+    task automatic track_then_start_case(input string name, input int gap_cycles);
+        logic finished;
+        int result;
+        set_range(1'b0);
+        set_track(1'b0);
+        load_modes();
+        @(negedge clk) track = 1'b1;
+        repeat (gap_cycles) @(posedge clk);
+        pulse_start();
+        wait_done(finished);
+        report(name, finished, 0, MAX_REQUESTS, result);
+    endtask
+
+    // Toggle TRACK a few cycles after a given request, while its answer is
+    // still owed, with every answer latency_cycles late
+    task automatic owed_track_case(input string name, input int at_request, input int delay_cycles,
+                                   input int latency_cycles);
+        logic finished;
+        int result;
+        set_range(1'b0);
+        set_track(1'b0);
+        load_modes();
+        chain.latency = latency_cycles;
+        pulse_start();
+        while (requests < at_request)
+            @(posedge clk);
+        repeat (delay_cycles) @(posedge clk);
+        if (chain.queue_count == 0)
+            fail($sformatf("%s: no answer owed at the TRACK edge", name));
+        @(negedge clk) track = 1'b1;
+        repeat (SYNC_CYCLES) @(posedge clk);
+        @(negedge clk) requests = 0;
+        wait_done(finished);
+        chain.latency = -1;
+        report(name, finished, 0, MAX_REQUESTS, result);
+    endtask
+
+    // Trim with one reference, then toggle TRACK while idle. done must fall and
+    // the trim must run again from code 8 to the code of the other reference.
+    task automatic track_after_done_case(input string name, input logic from_track, input logic range_value);
+        logic finished;
+        int result;
+        set_range(range_value);
+        set_track(from_track);
+        load_modes();
+        pulse_start();
+        wait_done(finished);
+        report($sformatf("%s, first trim", name), finished, range_value, MAX_REQUESTS, result);
+        @(negedge clk) track = !from_track;
+        repeat (SYNC_CYCLES) @(posedge clk);
+        @(negedge clk) requests = 0;
+        check_restart(name, "TRACK");
+        wait_done(finished);
+        report(name, finished, range_value, MAX_REQUESTS, result);
+    endtask
+
+    // Raise TRACK and RANGE gap_cycles apart, in either order, a few cycles
+    // after request 2. Requests must wait for the later window, and the trim
+    // must end on the code of range 1 with the internal reference.
+    task automatic track_and_range_case(input string name, input logic track_first, input int gap_cycles);
+        logic finished;
+        int result;
+        set_range(1'b0);
+        set_track(1'b0);
+        load_modes();
+        pulse_start();
+        while (requests < 2)
+            @(posedge clk);
+        repeat (5) @(posedge clk);
+        @(negedge clk);
+        if (track_first)
+            track = 1'b1;
+        else
+            range = 1'b1;
+        repeat (gap_cycles) @(negedge clk);
+        if (track_first)
+            range = 1'b1;
+        else
+            track = 1'b1;
+
+        // Count the measurements after the second edge only
+        repeat (SYNC_CYCLES) @(posedge clk);
+        @(negedge clk) requests = 0;
+        check_restart(name, track_first ? "RANGE" : "TRACK");
+        wait_done(finished);
+        report(name, finished, 1, MAX_REQUESTS, result);
     endtask
 
 endmodule

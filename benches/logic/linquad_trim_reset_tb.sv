@@ -9,7 +9,7 @@ module linquad_trim_reset_tb;
 
     logic clk = 1'b0;
     logic rst_n;
-    logic start, range, released;
+    logic start, range, track, released;
     logic meas_req, busy, done, chain_valid, err_valid;
     logic signed [7:0] err;
     logic [3:0] code;
@@ -23,12 +23,12 @@ module linquad_trim_reset_tb;
     assign err_valid = released ? chain_valid : 1'bx;
 
     linquad_trim dut (
-        .clk(clk), .rst_n(rst_n), .start(start), .range(range), .meas_req(meas_req),
+        .clk(clk), .rst_n(rst_n), .start(start), .range(range), .track(track), .meas_req(meas_req),
         .err(err), .err_valid(err_valid), .code(code), .busy(busy), .done(done)
     );
 
     linquad_chain chain (
-        .clk(clk), .rst_n(rst_n), .meas_req(meas_req), .code(code), .range(range),
+        .clk(clk), .rst_n(rst_n), .meas_req(meas_req), .code(code), .range(range), .track(track),
         .err(err), .err_valid(chain_valid)
     );
 
@@ -54,6 +54,8 @@ module linquad_trim_reset_tb;
             int value = 8 * (crossing - index) + 3;
             chain.err_table[0][index] = 8'(value);
             chain.err_table[1][index] = 8'(value);
+            chain.track_table[0][index] = 8'(value);
+            chain.track_table[1][index] = 8'(value);
         end
         @(negedge clk) start = 1'b1;
         @(negedge clk) start = 1'b0;
@@ -74,11 +76,30 @@ module linquad_trim_reset_tb;
             $display("violation: %s: meas_req %b code %b busy %b done %b", where, meas_req, code, busy, done);
             failures++;
         end
+        if (dut.range_sync !== 3'b000 || dut.track_sync !== 3'b000) begin
+            $display("violation: %s: range_sync %b track_sync %b", where, dut.range_sync, dut.track_sync);
+            failures++;
+        end
+    endtask
+
+    // Follow RANGE and TRACK through their synchronizers after a release with
+    // both pins high. TRACK must reach the controller exactly as RANGE does.
+    task automatic check_synchronizers();
+        for (int count = 1; count <= 3; count++) begin
+            @(posedge clk) #1;
+            if (dut.track_sync !== dut.range_sync || dut.track_sync !== 3'((1 << count) - 1)) begin
+                $display("violation: %0d cycles after the release: range_sync %b track_sync %b",
+                         count, dut.range_sync, dut.track_sync);
+                failures++;
+            end
+        end
+        $display("reset: checked RANGE and TRACK through their synchronizers");
     endtask
 
     initial begin
         start = 1'bx;
         range = 1'bx;
+        track = 1'bx;
         released = 1'b0;
 
         // Assert reset at time 0 after every process has started
@@ -92,12 +113,14 @@ module linquad_trim_reset_tb;
         @(negedge clk);
         start = 1'b0;
         range = 1'b0;
+        track = 1'b0;
         released = 1'b1;
         @(negedge clk) rst_n = 1'b1;
         repeat (3) @(posedge clk);
         trim(9);
 
-        // Reset in the middle of a second trim, between clock edges
+        // Reset in the middle of a second trim, between clock edges, and release
+        // it with RANGE and TRACK high
         $display("reset: asserting reset during a trim");
         @(negedge clk) start = 1'b1;
         @(negedge clk) start = 1'b0;
@@ -105,15 +128,17 @@ module linquad_trim_reset_tb;
         #23 rst_n = 1'b0;
         start = 1'bx;
         range = 1'bx;
+        track = 1'bx;
         released = 1'b0;
         check_reset_values("during a trim");
         repeat (5) @(posedge clk);
         @(negedge clk);
         start = 1'b0;
         range = 1'b1;
+        track = 1'b1;
         released = 1'b1;
         @(negedge clk) rst_n = 1'b1;
-        repeat (3) @(posedge clk);
+        check_synchronizers();
         trim(4);
 
         failures += unknown_edges;

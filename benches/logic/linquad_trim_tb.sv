@@ -12,6 +12,8 @@ module linquad_trim_tb;
     int stray_index = 0;
     int latencies [3] = '{250, 400, 900};
     int late_cycles [3] = '{1100, 1500, 2000};
+    int track_first_gaps [3] = '{1, 50, 150};
+    int range_first_gaps [3] = '{1, 50, 100};
 
     always #50 clk = !clk;
 
@@ -127,6 +129,11 @@ module linquad_trim_tb;
         repeat (4) @(posedge clk);
         @(negedge clk) rst_n = 1'b1;
         repeat (4) @(posedge clk);
+
+        // Toggle TRACK before any start
+        $display("logic: TRACK edges before a start");
+        standard.track_before_start_case("TRACK edges before any start");
+        short_settle.track_before_start_case("short settle, TRACK edges before any start");
 
         // Run every corner's curve in both ranges
         $display("logic: lag curves from %s", path);
@@ -282,6 +289,79 @@ module linquad_trim_tb;
         short_settle.load_line(1, 8, 11, 3);
         next_strays();
         short_settle.range_after_done_case("short settle, codes 3 and 11, RANGE 1 to 0 after done", 1'b1);
+
+        // Trim again on both edges of TRACK, with answers ignored inside its window
+        $display("logic: TRACK edges");
+        for (int index = 0; index < 3; index++) begin
+            standard.chain.stray_period = stray_period(index);
+            short_settle.chain.stray_period = stray_period(index);
+            standard.track_edge_case($sformatf("TRACK rise during request 2, strays every %0d", stray_period(index)),
+                                     1'b0, 2, 0, 1);
+            standard.track_edge_case($sformatf("TRACK fall while settling, strays every %0d", stray_period(index)),
+                                     1'b1, 4, 0, 30);
+            short_settle.track_edge_case($sformatf("short settle, TRACK rise during request 2, strays every %0d",
+                                                   stray_period(index)), 1'b0, 2, 0, 1);
+            short_settle.track_edge_case($sformatf("short settle, TRACK fall while settling, strays every %0d",
+                                                   stray_period(index)), 1'b1, 3, 0, 25);
+            short_settle.track_then_start_case($sformatf("short settle, start 5 cycles after TRACK edge, strays every %0d",
+                                                         stray_period(index)), 5);
+        end
+
+        // Land the TRACK edge just before, on and just after the next request
+        standard.chain.stray_period = 8;
+        short_settle.chain.stray_period = 8;
+        for (int offset = -3; offset <= 3; offset++) begin
+            standard.track_edge_case($sformatf("TRACK rise %0d cycles after answer 2", 200 + offset),
+                                     1'b0, 0, 2, 200 + offset);
+            short_settle.track_edge_case($sformatf("short settle, TRACK fall %0d cycles after answer 2", 16 + offset),
+                                         1'b1, 0, 2, 16 + offset);
+        end
+
+        // Toggle TRACK while an answer is owed, which comes inside or after the window
+        $display("logic: TRACK edges with an answer owed");
+        foreach (latencies[index]) begin
+            next_strays();
+            standard.owed_track_case($sformatf("TRACK edge 5 cycles after request 2, latency %0d", latencies[index]),
+                                     2, 5, latencies[index]);
+        end
+        next_strays();
+        short_settle.owed_track_case("short settle, TRACK edge 5 cycles after request 2, latency 60", 2, 5, 60);
+        next_strays();
+        short_settle.owed_track_case("short settle, TRACK edge 5 cycles after request 2, latency 250", 2, 5, 250);
+
+        // Trim again after a TRACK edge while idle
+        $display("logic: TRACK edges after the trim");
+        next_strays();
+        standard.track_after_done_case("range 0, TRACK 0 to 1 after done", 1'b0, 1'b0);
+        next_strays();
+        standard.track_after_done_case("range 1, TRACK 1 to 0 after done", 1'b1, 1'b1);
+        next_strays();
+        short_settle.track_after_done_case("short settle, range 1, TRACK 0 to 1 after done", 1'b0, 1'b1);
+        next_strays();
+        short_settle.track_after_done_case("short settle, range 0, TRACK 1 to 0 after done", 1'b1, 1'b0);
+
+        // Honour both windows when TRACK and RANGE move close together
+        $display("logic: TRACK and RANGE edges together");
+        next_strays();
+        standard.track_and_range_case("TRACK and RANGE on the same cycle", 1'b1, 0);
+        next_strays();
+        short_settle.track_and_range_case("short settle, TRACK and RANGE on the same cycle", 1'b1, 0);
+        foreach (track_first_gaps[index]) begin
+            next_strays();
+            standard.track_and_range_case($sformatf("TRACK, then RANGE %0d cycles later", track_first_gaps[index]),
+                                          1'b1, track_first_gaps[index]);
+            next_strays();
+            short_settle.track_and_range_case($sformatf("short settle, TRACK, then RANGE %0d cycles later",
+                                                        track_first_gaps[index]), 1'b1, track_first_gaps[index]);
+        end
+        foreach (range_first_gaps[index]) begin
+            next_strays();
+            standard.track_and_range_case($sformatf("RANGE, then TRACK %0d cycles later", range_first_gaps[index]),
+                                          1'b0, range_first_gaps[index]);
+            next_strays();
+            short_settle.track_and_range_case($sformatf("short settle, RANGE, then TRACK %0d cycles later",
+                                                        range_first_gaps[index]), 1'b0, range_first_gaps[index]);
+        end
 
         failures += standard.failures + short_settle.failures;
         $display("logic: %0d cases", standard.cases + short_settle.cases);

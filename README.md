@@ -18,9 +18,9 @@ The datasheet for a platform team that drops the macro in is `doc/datasheet.md`.
 
 ## Results
 
-The core and the capacitor bank are drawn (`layout/linquad_core.py`), and every row is judged with both simulated from their C-only extraction. The DAC, bias, output, damper and drivers are still schematics, with estimated wire loads between the blocks. `signoff run signoff/linquad.toml` ends SIGNOFF PASS, and `signoff run signoff/linquad_core.toml` ends SIGNOFF PASS for the drawn cells (DRC, LVS, the kit-rule rows and the core alone). The datasheet (`doc/datasheet.md`) gives every figure of that run by corner and range, with the bench that made it, and the crossings of the specification's ranges are in `doc/crossings.rst`.
+The core and the capacitor bank are drawn (`layout/linquad_core.py`), and every row is judged with both simulated from their C-only extraction. The DAC, bias, output, damper, internal reference and drivers are still schematics, with estimated wire loads between the blocks. Every row of the specification is met in IREF mode. In the tracking mode (TRACK high), every project row is met but two, which stand in `signoff/pending`: the VDD pin at the next code at typ (101.5 µA against 100) and the largest code step (3.9 degrees against 3). `signoff run signoff/linquad.toml` therefore ends SIGNOFF OPEN, and `signoff run signoff/linquad_core.toml` ends SIGNOFF PASS for the drawn cells (DRC, LVS, the kit-rule rows and the core alone). The datasheet (`doc/datasheet.md`) gives every figure of that run by corner and range, with the bench that made it, and the crossings of the specification's ranges are in `doc/crossings.rst`.
 
-The stretch rows that miss are printed by every run and gate nothing: the largest code step (6.14 degrees against 3), one trim held from -40 to 85 °C (76.0 and 102.6 degrees at the ends), the supply of the VDD pin plus IREF at typ (102.5 µA against the 100 µA goal), and the VDD pin at the trimmed code plus one against the aim of 95 µA (99.5 µA). The supply row of the specification counts the VDD pin alone: 92.5 µA at typ, and the project's row at the next code holds it within 100 µA there too. These figures come from `signoff run signoff/linquad.toml` on the circuit of this commit. `make signoff`, which runs both configurations, ended SIGNOFF PASS for each, in 12 minutes 45 seconds in all with an empty HOME and the system PATH.
+In the tracking mode one trim at 27 °C and 1.2 V holds the lag within 87.9 to 92.2 degrees from -40 to 85 °C and 1.08 to 1.32 V at tt, ss and ff with their passives, where IREF mode needs a new trim outside 11.9 to 43.2 °C. The stretch rows that miss are printed by every run and gate nothing: the largest code step in IREF mode (6.14 degrees against 3) and in the tracking mode (3.86 against the aim of 2), one trim held from -40 to 85 °C in IREF mode (76.0 and 102.6 degrees at the ends) and within 90 ± 2 degrees in the tracking mode (92.2 at ff), the supply of the VDD pin plus IREF at typ (102.5 µA against the 100 µA goal), and the VDD pin at the trimmed code plus one against the aim of 95 µA (99.5 µA). The supply row of the specification counts the VDD pin alone: 92.5 µA at typ, and the project's row at the next code holds it within 100 µA there too. These figures come from `signoff run signoff/linquad.toml` on the circuit of this commit, and `.ci/run` gives the time of the whole sign-off.
 
 ![linquad_core](doc/linquad_core.png)
 
@@ -34,8 +34,9 @@ The stretch rows that miss are printed by every run and gate nothing: the larges
 | VSS | ground | 0 V | ground and substrate |
 | IIN | analog in | 0.23 to 0.43 V | excitation current, from 1 MΩ in parallel with 2 pF |
 | IOUT | analog out | held near 0.4 V by the load | quadrature current into 2 kΩ and 1 pF at 0.4 V |
-| IREF | analog in | one NMOS VGS | 10 µA reference, sunk into the pin |
+| IREF | analog in | one NMOS VGS | 10 µA reference, sunk into the pin, copied by the DAC in IREF mode only |
 | RANGE | digital in | CMOS | 0 selects 500 kHz, 1 selects 2 MHz |
+| TRACK | digital in | CMOS | 0 selects IREF mode, 1 the tracking mode with the internal reference |
 | CODE0 to CODE3 | digital in | CMOS | gm trim, sets the branch current I = 12 IDAC |
 
 ## Key parameters
@@ -62,7 +63,7 @@ The benches are:
 
 | Bench | File | Prints |
 | --- | --- | --- |
-| trim | `linquad/trim.py` | per range: code, phase_lag_deg (AC and transient), ripple_db, gain_db, thd_pct, idd_ua (VDD pin), idd_total_ua (VDD pin and IREF), load_dc_ua, next_code and idd_next_ua (VDD pin by operating point at the trimmed code plus one, code 15 at the top), ibranch_ua |
+| trim, trim_track | `linquad/trim.py`, with `--mode track` for the tracking mode | per range: code, phase_lag_deg (AC and transient), ripple_db, gain_db, thd_pct, idd_ua (VDD pin), idd_total_ua (VDD pin and IREF), load_dc_ua, next_code and idd_next_ua (VDD pin by operating point at the trimmed code plus one, code 15 at the top), ibranch_ua |
 | supply | `linquad/supply.py` | per range: code trimmed at the corner's own supply, lag_low_supply_deg and lag_high_supply_deg with that code held at 1.08 and 1.32 V, supply_shift_deg |
 | thd | `linquad/thd.py` | per range: code, phase_lag_deg, ibranch_ua and thd_pct at the trimmed code, for the THD row at the cold, fast, low-supply crossing with 40 mismatch samples |
 | mismatch | `benches/mismatch.spice` | phase_low_deg, phase_high_deg at code 8, load_dc_ua |
@@ -73,7 +74,12 @@ The benches are:
 | poles | `linquad/poles.py` | second_pole_ratio, source_pole_ratio per range |
 | drift | `linquad/drift.py` | lag_cold_deg, lag_hot_deg, window_low_c, window_high_c per range, code trimmed at typ and 27 °C |
 | range_edge | `benches/range_edge.spice` | range_settle_us after each RANGE edge, codes 0 and 15 |
-| model | `linquad/model.py` | phase_error_deg (model against netlist at code 8), the lag, gain and main pole of both, code_error_deg over all codes |
+| hold_track | `linquad/hold.py --mode track` | per range: code trimmed at 27 °C and 1.2 V, lag_deg with that code at -40 to 85 °C and 1.08 to 1.32 V, lag_min_deg, lag_max_deg |
+| steps_track | `benches/steps_track.spice` | max_step_track_deg per range, tracking mode |
+| mismatch_track | `benches/mismatch_track.spice` | phase_low_track_deg, phase_high_track_deg at code 8, tracking mode |
+| track_edge | `benches/track_edge.spice` | track_settle_us after each TRACK edge, codes 0 and 15, low range |
+| ref_startup | `benches/ref_startup.spice` | ref_settle_us after a 1 µs and a 1 ms supply ramp, idle_ua and idle_shift_ua against the operating point, tracking mode, code 8 |
+| model, model_track | `linquad/model.py`, with `--mode track` for the tracking mode | phase_error_deg (model against netlist at code 8), the lag, gain and main pole of both, code_error_deg over all codes |
 | logic | `linquad/logic.py` | failures of the controller's testbench and reset test (Icarus, no corner) |
 | flow | `flow/harden.py` | setup_slack_ns, hold_slack_ns, violations of the controller through the stock flow (no corner) |
 | core | `benches/core_trim.spice` | phase_lag_deg of the drawn core and bank alone (analog configuration) |
@@ -83,4 +89,4 @@ The trim bench runs the trim procedure of the chip's power-up calibration (`linq
 
 ## Open items
 
-Every part of the specification is built, and `signoff/pending`, which CI prints, holds no row. The stretch rows that miss are listed under Results. THD at the cold, fast, low-supply crossing and at the split-passive crossings meets its row but not the aim of 0.8 % (`doc/crossings.rst`), the VDD pin at the next code misses the aim of 95 µA, and one trim still holds only over part of the temperature range, which the reference mode of the next change is meant to widen. The design review and its results are in `doc/design_review.rst`, and each design failure met on the way is a short note in `doc/notes/`.
+Every part of the specification is built. `signoff/pending`, which CI prints, holds the two rows of the tracking mode that miss, with their attempts. The stretch rows that miss are listed under Results. THD at the cold, fast, low-supply crossing and at the split-passive crossings meets its row but not the aim of 0.8 % (`doc/crossings.rst`), the VDD pin at the next code misses the aim of 95 µA, and in IREF mode one trim still holds only over part of the temperature range, which the tracking mode widens to the whole. The tracking mode's start-up kicks the reference only once after power-up or a TRACK edge. The design review and its results are in `doc/design_review.rst`, and each design failure met on the way is a short note in `doc/notes/`.
