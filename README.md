@@ -85,6 +85,8 @@ The benches are:
 | core | `benches/core_trim.spice` | phase_lag_deg of the drawn core and bank alone (analog configuration) |
 | kit_rules | `layout/kit_rules.py` | lu_b_worst_um, lu_b_violations, wide_space_worst_margin_um, wide_space_violations |
 
+The internal reference has a deck of its own, `benches/ref.spice`, which runs the block alone with a replica of M2 and prints its current, gm over temperature and supply, start-up, enable time and noise. It is not a sign-off bench. You run it with ngspice after a corner's header, such as the `header.spice` that `signoff sim` writes into each run folder, and a `.spiceinit` that loads the kit's OSDI models.
+
 The trim bench runs the trim procedure of the chip's power-up calibration (`linquad/calibrate.py`): it simulates the AC phase at f for every code with the real source and load, and picks the code as the controller does, by a successive approximation on the sign of the error followed by the better of the two codes around 90 degrees (never past 0 or 15). It then sweeps the magnitude from f/5 to 3f at that code, and runs a whole-chain transient with a supply ramp and a 1 µA peak input. The transient settles for the whole cycles that cover 20 µs, the controller's wait after a code change (10 cycles at 500 kHz, 40 at 2 MHz), and the phase, THD and mean load current are then measured by `linquad/measure.py` over ten whole cycles. Last, an operating point at the next code gives the VDD pin's current there. The poles bench fits the chain's transfer from f/20 to 200 f with partial fractions and reports the next pole above the main one; a pole within 10 % of a left-half-plane zero counts as a doublet.
 
 ## Open items

@@ -99,7 +99,7 @@ With TRACK high, every figure below comes from `signoff run signoff/linquad.toml
 | Start-up after a 1 µs supply ramp, µs | ≤ 20 | 11.7 | 13.9 | 7.1 | 11.2 | 11.5 | ref_startup |
 | Model lag minus netlist lag at code 8, deg | ≤ 2 | 0.92 / 0.60 | 0.98 / 0.59 | 0.89 / 0.59 | 0.95 / 0.67 | 0.88 / 0.57 | model_track |
 
-Bold figures miss their rows, which stand in `signoff/pending`. The supply at the next code misses by 1.5 µA, because each code carries about 5.2 µA at typ in this mode, and the largest step misses by up to 0.86 degree at the bottom of the DAC, where one code moves the current by 1/11. Both follow from the span that the corners need: R C' spreads by a ratio of about 1.5 over them, and gm rises only as I^0.65, so the code has to span about 2.3 in current, which a linear 4-bit DAC with steps under 3 degrees can't give. The trim still lands within half a step, 1.9 degrees, of 90. After a 1 ms ramp the reference has settled before the supply has, and at the end of every start-up transient the VDD pin draws the operating point's current to within 0.2 nA (ref_startup). The reference draws 1.24 µA at typ with TRACK high and under 1 nA with it low (reference bench, `benches/ref.spice`).
+Bold figures miss their rows, which stand in `signoff/pending`. The supply at the next code misses by 1.5 µA, because each code carries about 5.2 µA at typ in this mode, and the largest step misses by up to 0.86 degree at the bottom of the DAC, where one code moves the current by 1/11. Both follow from the span that the corners need: R C' spreads by a ratio of about 1.5 over them, and gm rises only as I^0.65, so the code has to span about 2.3 in current, which a linear 4-bit DAC with steps under 3 degrees can't give. The trim still lands within half a step, 1.9 degrees, of 90. After a 1 ms ramp the reference has settled before the supply has, and at the end of every start-up transient the VDD pin draws the operating point's current to within 0.2 nA (ref_startup). The reference draws 1.24 µA at typ with TRACK high and under 1 nA with it low (reference bench, `benches/ref.spice`). Its output noise from 10 kHz to 10 MHz is 1.65 nA rms at typ, 0.27 % of its current, of which the kit resistors make 2.1 % of the power and the output PMOS most of the rest (the same bench, run with the typical corner's header).
 
 The start-up kicks the reference once, after power-up or a TRACK edge. If the reference lost its current while TRACK stayed high, for example in a brown-out that does not take the supply down to 0 V, it would restart only at the next TRACK edge or power-up. Toggle TRACK to restart it.
 
