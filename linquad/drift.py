@@ -1,7 +1,6 @@
 # linquad temperature drift bench
 
 import math
-import os
 import re
 import sys
 
@@ -100,10 +99,7 @@ def window(temperatures, lags, start, bounds=WINDOW_DEG):
 def main():
     try:
         corner = trim.Corner()
-        try:
-            trim_temperature = float(os.environ["SIGNOFF_TEMP"])
-        except ValueError:
-            raise TrimError(f"SIGNOFF_TEMP={os.environ['SIGNOFF_TEMP']!r} is not a number") from None
+        trim_temperature = corner.temperature
         ngspice.write_spiceinit(corner.folder)
 
         for range_, frequency in trim.FREQUENCIES.items():

@@ -1,16 +1,15 @@
 # linquad one-trim hold bench
 
-import os
 import sys
 
 from . import drift, measure, ngspice, trim
+from . import supply as supply_bench
 from .measure import MeasurementError
 from .ngspice import SimulationError
 from .trim import TrimError
 
 SUPPLIES = (1.08, 1.2, 1.32)
 TEMPERATURES = (-40, -20, 0, 27, 50, 85)
-SUPPLY_TOLERANCE = 1e-6
 
 
 def progress(text):
@@ -47,12 +46,7 @@ def lags_at(corner, range_, code, trim_temperature):
 
     # Check the supply, the pins and the temperature of every analysis, so a lost setting can't pass
     for supply, check in zip(SUPPLIES, checks):
-        _, vdd, *bits = measure.read_wrdata(paths[check], 5)
-        if abs(vdd[0] - supply) > SUPPLY_TOLERANCE:
-            raise TrimError(f"{name}: VDD reads {vdd[0]:.6g} V where {supply} V was set")
-        carried = sum(2**bit for bit, volts in enumerate(bits) if volts[0] > supply / 2)
-        if carried != code:
-            raise TrimError(f"{name}: the CODE pins carry code {carried}, not {code}, at {supply} V")
+        supply_bench.check_point(name, paths[check], supply, code)
     seen = drift.analysis_temperatures((corner.folder / f"{name}.log").read_text(errors="replace"))
     expected = [trim_temperature, *TEMPERATURES] * len(SUPPLIES)
     if seen != expected:
@@ -68,10 +62,7 @@ def lags_at(corner, range_, code, trim_temperature):
 def main():
     try:
         corner = trim.Corner()
-        try:
-            trim_temperature = float(os.environ["SIGNOFF_TEMP"])
-        except ValueError:
-            raise TrimError(f"SIGNOFF_TEMP={os.environ['SIGNOFF_TEMP']!r} is not a number") from None
+        trim_temperature = corner.temperature
         progress(f"{corner.mode} mode")
         ngspice.write_spiceinit(corner.folder)
 

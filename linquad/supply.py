@@ -15,6 +15,16 @@ def figure(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
+def check_point(name, path, supply, code):
+    """Raise TrimError unless an operating point's wrdata of v(vdd) and the CODE pins holds supply and code."""
+    _, vdd, *bits = measure.read_wrdata(path, 5)
+    if abs(vdd[0] - supply) > SUPPLY_TOLERANCE:
+        raise TrimError(f"{name}: VDD reads {vdd[0]:.6g} V where {supply} V was set")
+    carried = sum(2**bit for bit, volts in enumerate(bits) if volts[0] > supply / 2)
+    if carried != code:
+        raise TrimError(f"{name}: the CODE pins carry code {carried}, not {code}, at {supply} V")
+
+
 def lags_at(corner, range_, code):
     """Return the lag at f for code at each supply of SUPPLIES, from one ngspice run."""
     frequency = trim.FREQUENCIES[range_]
@@ -37,12 +47,7 @@ def lags_at(corner, range_, code):
     # Check the supply and the pins of every point, so a lost alterparam can't pass as a flat line
     lags = []
     for index, supply in enumerate(SUPPLIES):
-        _, vdd, *bits = measure.read_wrdata(paths[f"op{index}"], 5)
-        if abs(vdd[0] - supply) > SUPPLY_TOLERANCE:
-            raise TrimError(f"supply{range_}: VDD reads {vdd[0]:.6g} V where {supply} V was set")
-        carried = sum(2**bit for bit, volts in enumerate(bits) if volts[0] > supply / 2)
-        if carried != code:
-            raise TrimError(f"supply{range_}: the CODE pins carry code {carried}, not {code}, at {supply} V")
+        check_point(f"supply{range_}", paths[f"op{index}"], supply, code)
         _, real, imaginary = measure.read_wrdata(paths[f"ac{index}"], 2)
         lags.append(float(measure.ac_lag_deg(complex(real[0], imaginary[0]))))
     return lags

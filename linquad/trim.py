@@ -39,6 +39,14 @@ class TrimError(RuntimeError):
     pass
 
 
+def number(name):
+    """Return the environment variable name as a number."""
+    try:
+        return float(os.environ[name])
+    except ValueError:
+        raise TrimError(f"{name}={os.environ[name]!r} is not a number") from None
+
+
 def mode_from_arguments(arguments):
     """Return the mode named by --mode MODE among arguments, iref when none is given."""
     if not arguments:
@@ -61,10 +69,8 @@ class Corner:
         self.netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
         self.folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
         self.name = os.environ["SIGNOFF_CORNER"]
-        try:
-            self.vdd = float(os.environ["SIGNOFF_VDD"])
-        except ValueError:
-            raise TrimError(f"SIGNOFF_VDD={os.environ['SIGNOFF_VDD']!r} is not a number") from None
+        self.vdd = number("SIGNOFF_VDD")
+        self.temperature = number("SIGNOFF_TEMP")
         for path in (self.header, self.netlist, ROOT / "spice/linquad.spice", ROOT / "benches/fixture.spice"):
             if not path.is_file():
                 raise TrimError(f"{path} does not exist")
